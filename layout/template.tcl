@@ -1,0 +1,490 @@
+# ------------------------------------------------------------------------------
+# template.tcl          Irvane 3.3 V row template for Magic
+# ------------------------------------------------------------------------------
+
+namespace eval irv {
+
+    # ------------------------------------------------------------------------
+    # Row template (um)
+    # ------------------------------------------------------------------------
+    variable site_name      IrvSite
+    variable site_width     0.48
+    variable row_height     6.72
+    variable rail_inside    0.30
+    variable m1_pitch       0.42
+    variable m1_first_track 2
+    variable m1_last_track  14
+    variable m2_pitch       0.48
+    variable m2_offset      0.24
+    variable nwell_bottom   2.94
+    variable nplus_bottom   0.31
+    variable nplus_top      2.32
+    variable pplus_bottom   3.56
+    variable pplus_top      6.10
+    variable edge_column    0.62
+    variable strip_bottom   5.88
+    variable island_top     4.08
+    variable island_bottom  0.31
+    variable island_space   1.80
+    variable island_margin  0.62
+    variable vddl_bottom    2.52
+    variable vddl_top       4.20
+    variable vddl_width     0.30
+
+    # ------------------------------------------------------------------------
+    # Rule clearances (um), kit rule in brackets
+    # ------------------------------------------------------------------------
+    variable via_half       0.095
+    variable via_endcap     0.05
+    variable pin_height     0.21
+    variable side_activ     0.105
+    variable side_poly      0.09
+    variable side_metal1    0.09
+    variable side_metal2    0.105
+    variable rail_space     0.22
+    variable grid           0.005
+
+    # state of the cell being drawn
+    variable cell   ""
+    variable width  0
+    variable island {}
+    variable pins   {}
+    variable shapes {}
+}
+
+# ------------------------------------------------------------------------------
+# Checks (plain Tcl, no Magic)
+# ------------------------------------------------------------------------------
+
+proc irv::refuse {message} {
+    variable cell
+    return -code error -errorcode IRV "irv template: $cell: $message"
+}
+
+proc irv::near {a b} {
+    expr {abs($a - $b) < 1e-6}
+}
+
+proc irv::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    expr {abs($steps - round($steps)) < 1e-6}
+}
+
+proc irv::check_number {what value} {
+    if {![string is double -strict $value] || [catch {expr {$value + 0}}]} {
+        refuse "$what is not a number: '$value'"
+    }
+    if {![on_grid $value]} {
+        refuse "$what $value is off the 0.005 um grid"
+    }
+}
+
+proc irv::check_sites {sites} {
+    if {![string is integer -strict $sites] || $sites < 1} {
+        refuse "width must be a whole number of sites, got '$sites'"
+    }
+}
+
+proc irv::m1_track_y {track} {
+    variable m1_pitch
+    variable m1_first_track
+    variable m1_last_track
+    if {![string is integer -strict $track] || $track < $m1_first_track || $track > $m1_last_track} {
+        refuse "Metal1 pin track '$track' is not one of tracks $m1_first_track to $m1_last_track"
+    }
+    expr {$m1_pitch * $track}
+}
+
+proc irv::m2_tracks {} {
+    variable width
+    variable m2_pitch
+    variable m2_offset
+    set tracks {}
+    for {set x $m2_offset} {$x < $width} {set x [expr {$x + $m2_pitch}]} {
+        lappend tracks [expr {round($x * 1000) / 1000.0}]
+    }
+    return $tracks
+}
+
+# Metal2 tracks on which a Via1 lands inside x0..x1 with its endcap.
+proc irv::landings {x0 x1} {
+    variable via_half
+    variable via_endcap
+    set found {}
+    foreach track [m2_tracks] {
+        if {$x0 <= $track - $via_half - $via_endcap + 1e-6 && $x1 >= $track + $via_half + $via_endcap - 1e-6} {
+            lappend found $track
+        }
+    }
+    return $found
+}
+
+proc irv::inside_island {x0 y0 x1 y1 margin} {
+    variable island
+    foreach {ix0 iy0 ix1 iy1} $island {
+        if {$x0 >= $ix0 + $margin - 1e-6 && $x1 <= $ix1 - $margin + 1e-6
+                && $y0 >= $iy0 + $margin - 1e-6 && $y1 <= $iy1 - $margin + 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc irv::island_distance {x0 y0 x1 y1} {
+    variable island
+    if {![llength $island]} {
+        return 1e9
+    }
+    lassign $island ix0 iy0 ix1 iy1
+    set dx [expr {max($ix0 - $x1, $x0 - $ix1, 0)}]
+    set dy [expr {max($iy0 - $y1, $y0 - $iy1, 0)}]
+    expr {hypot($dx, $dy)}
+}
+
+# Beside an island the VDDH NWell is only the two edge columns below the strip.
+proc irv::in_vddh_well {x0 x1} {
+    variable island
+    variable island_space
+    variable island_margin
+    if {![llength $island]} {
+        return 1
+    }
+    lassign $island ix0 iy0 ix1 iy1
+    set reach [expr {$island_space + $island_margin}]
+    expr {$x1 <= $ix0 - $reach + 1e-6 || $x0 >= $ix1 + $reach - 1e-6}
+}
+
+proc irv::layer_class {layer} {
+    switch -- $layer {
+        hvndiff - hvnfet - hvndc           { return nplus }
+        hvpsd - hvpsc                      { return ptie }
+        hvpdiff - hvpfet - hvpdc           { return pplus }
+        hvnsd - hvnsc                      { return ntie }
+        poly - pc                          { return poly }
+        m1                                 { return metal1 }
+        via1                               { return via1 }
+        m2                                 { return metal2 }
+        default {
+            refuse "layer '$layer' is not a template layer (thin-oxide devices and Magic's tap layers are refused)"
+        }
+    }
+}
+
+proc irv::check_rect {layer x0 y0 x1 y1} {
+    variable width
+    variable row_height
+    variable nplus_bottom
+    variable nplus_top
+    variable pplus_bottom
+    variable pplus_top
+    variable side_activ
+    variable side_poly
+    variable side_metal1
+    variable side_metal2
+    variable rail_inside
+    variable rail_space
+    variable island_margin
+
+    foreach value [list $x0 $y0 $x1 $y1] {
+        check_number "$layer coordinate" $value
+    }
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        refuse "$layer box $x0 $y0 $x1 $y1 is empty"
+    }
+    if {$x0 < -1e-6 || $x1 > $width + 1e-6 || $y0 < -1e-6 || $y1 > $row_height + 1e-6} {
+        refuse "$layer box $x0 $y0 $x1 $y1 leaves the cell"
+    }
+    set class [layer_class $layer]
+    set box "$layer box $x0 $y0 $x1 $y1"
+
+    # diffusion bands
+    switch -- $class {
+        nplus - ptie {
+            if {$y0 < $nplus_bottom - 1e-6} {
+                refuse "$box starts below y = $nplus_bottom, too close to an island across the VSS rail (NW.d1, NW.f1)"
+            }
+            if {$y1 > $nplus_top + 1e-6} {
+                refuse "$box ends above y = $nplus_top, too close to the NWell (NW.d1, NW.f1)"
+            }
+            if {[island_distance $x0 $y0 $x1 $y1] < $island_margin - 1e-6} {
+                refuse "$box lies within $island_margin of the VDDL island (NW.d1, NW.f1)"
+            }
+        }
+        pplus - ntie {
+            if {![inside_island $x0 $y0 $x1 $y1 $island_margin]} {
+                if {$y0 < $pplus_bottom - 1e-6} {
+                    refuse "$box starts below y = $pplus_bottom, too close to the NWell edge (NW.c1, NW.e1)"
+                }
+                if {$y1 > $pplus_top + 1e-6} {
+                    refuse "$box ends above y = $pplus_top, too close to the NWell edge of an unflipped top row (NW.c1, NW.e1)"
+                }
+                if {[island_distance $x0 $y0 $x1 $y1] < 1e-6} {
+                    refuse "$box overlaps the VDDL island without its margin of $island_margin"
+                }
+                if {![in_vddh_well $x0 $x1]} {
+                    refuse "$box is not inside the VDDH NWell with its margin of $island_margin beside the VDDL island (NW.c1, NW.e1)"
+                }
+            }
+        }
+    }
+
+    # side clearances
+    set side [dict get {nplus side_activ ptie side_activ pplus side_activ ntie side_activ
+        poly side_poly metal1 side_metal1 via1 side_metal1 metal2 side_metal2} $class]
+    set clearance [set $side]
+    set rail [expr {$class eq "metal1" && [near $x0 0] && [near $x1 $width]
+        && ($y1 <= $rail_inside + 1e-6 || $y0 >= $row_height - $rail_inside - 1e-6)}]
+    if {!$rail && ($x0 < $clearance - 1e-6 || $x1 > $width - $clearance + 1e-6)} {
+        refuse "$box comes within $clearance of a side edge"
+    }
+
+    # rail clearance, waived only toward the rail that the box joins
+    if {$class eq "metal1" && !$rail} {
+        set low  [expr {$rail_inside + $rail_space}]
+        set high [expr {$row_height - $rail_inside - $rail_space}]
+        set joins_vss  [expr {$y0 <= $rail_inside + 1e-6}]
+        set joins_vddh [expr {$y1 >= $row_height - $rail_inside - 1e-6}]
+        if {$joins_vss && $joins_vddh} {
+            refuse "$box joins both rails"
+        }
+        if {(!$joins_vss && $y0 < $low - 1e-6) || (!$joins_vddh && $y1 > $high + 1e-6)} {
+            refuse "$box lies within $rail_space of a rail without joining it (M1.e)"
+        }
+    }
+    return $class
+}
+
+proc irv::check_pin_bar {name track x0 x1} {
+    set y [m1_track_y $track]
+    set found [landings $x0 $x1]
+    if {[llength $found] < 2} {
+        refuse "pin $name on track $track reaches [llength $found] Metal2 track(s) ($found), two are needed"
+    }
+    return $y
+}
+
+proc irv::check_island {x0 y0 x1 y1} {
+    variable width
+    variable island_top
+    variable island_bottom
+    variable island_space
+    variable edge_column
+    foreach value [list $x0 $y0 $x1 $y1] {
+        check_number "island coordinate" $value
+    }
+    if {$y0 < $island_bottom - 1e-6 || $y1 > $island_top + 1e-6} {
+        refuse "VDDL island $y0 to $y1 leaves y = $island_bottom to $island_top"
+    }
+    set margin [expr {$edge_column + $island_space}]
+    if {$x0 < $margin - 1e-6 || $x1 > $width - $margin + 1e-6} {
+        refuse "VDDL island $x0 to $x1 comes within $margin of a side edge, which leaves no VDDH NWell column there"
+    }
+    if {$x1 - $x0 < 0.62 - 1e-6 || $y1 - $y0 < 0.62 - 1e-6} {
+        refuse "VDDL island is narrower than NW.a (0.62)"
+    }
+}
+
+proc irv::check_vddl_track {track} {
+    set tracks [m2_tracks]
+    if {![string is integer -strict $track] || $track < 0 || $track >= [llength $tracks]} {
+        refuse "VDDL Metal2 track '$track' is not one of 0 to [expr {[llength $tracks] - 1}]"
+    }
+    lindex $tracks $track
+}
+
+# ------------------------------------------------------------------------------
+# Drawing (Magic)
+# ------------------------------------------------------------------------------
+
+proc irv::um {value} {
+    return "${value}um"
+}
+
+proc irv::paint_box {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc irv::begin {name sites} {
+    variable cell $name
+    variable width
+    variable island {}
+    variable pins {}
+    variable shapes {}
+    variable site_width
+    check_sites $sites
+    set width [expr {round($sites * $site_width * 1000) / 1000.0}]
+    cellname rename (UNNAMED) $name
+    load $name
+}
+
+proc irv::rect {layer x0 y0 x1 y1} {
+    variable shapes
+    check_rect $layer $x0 $y0 $x1 $y1
+    lappend shapes [list $layer $x0 $y0 $x1 $y1]
+    paint_box $layer $x0 $y0 $x1 $y1
+}
+
+# A gate drawn as one vertical transistor: diffusion, channel, contacts, poly end caps.
+proc irv::transistor {type x_gate length y0 y1 {gap 0.11} {source_contact 1} {drain_contact 1}} {
+    set diff    [dict get {n hvndiff p hvpdiff} $type]
+    set channel [dict get {n hvnfet p hvpfet} $type]
+    set contact [dict get {n hvndc p hvpdc} $type]
+    if {$gap < 0.11 - 1e-6} {
+        refuse "contact to gate spacing $gap is below Cnt.f (0.11)"
+    }
+    set reach [expr {0.07 + 0.16 + $gap}]
+    set left  [expr {$x_gate - $reach}]
+    set right [expr {$x_gate + $length + $reach}]
+    rect $diff $left $y0 $right $y1
+    rect $channel $x_gate $y0 [expr {$x_gate + $length}] $y1
+    foreach {wanted x} [list $source_contact [expr {$left + 0.07}] $drain_contact [expr {$x_gate + $length + $gap}]] {
+        if {$wanted} {
+            rect $contact $x [expr {$y0 + 0.07}] [expr {$x + 0.16}] [expr {$y1 - 0.07}]
+        }
+    }
+    rect poly $x_gate [expr {$y0 - 0.18}] [expr {$x_gate + $length}] $y0
+    rect poly $x_gate $y1 [expr {$x_gate + $length}] [expr {$y1 + 0.18}]
+}
+
+proc irv::via {x y} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc irv::label_port {name x0 y0 x1 y1 layer class use} {
+    variable pins
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make [expr {[llength $pins] + 1}]
+    port class $class
+    port use $use
+    lappend pins $name
+}
+
+# Signal pin: a Metal1 bar on a pin track that takes Via1 on two Metal2 tracks.
+proc irv::pin {name class track x0 x1} {
+    variable pin_height
+    set y [check_pin_bar $name $track $x0 $x1]
+    set y0 [expr {$y - $pin_height / 2.0}]
+    set y1 [expr {$y + $pin_height / 2.0}]
+    rect m1 $x0 $y0 $x1 $y1
+    label_port $name $x0 $y0 $x1 $y1 m1 $class signal
+}
+
+proc irv::vddl_pin {track} {
+    variable vddl_bottom
+    variable vddl_top
+    variable vddl_width
+    set x [check_vddl_track $track]
+    set x0 [expr {$x - $vddl_width / 2.0}]
+    set x1 [expr {$x + $vddl_width / 2.0}]
+    rect m2 $x0 $vddl_bottom $x1 $vddl_top
+    label_port VDDL $x0 $vddl_bottom $x1 $vddl_top m2 inout power
+}
+
+# The island must be declared before any device is drawn in it.
+proc irv::vddl_island {x0 y0 x1 y1} {
+    variable island
+    check_island $x0 $y0 $x1 $y1
+    set island [list $x0 $y0 $x1 $y1]
+}
+
+proc irv::rails {} {
+    variable width
+    variable row_height
+    variable rail_inside
+    rect m1 0 [expr {$row_height - $rail_inside}] $width $row_height
+    label_port VDDH 0 [expr {$row_height - $rail_inside}] $width $row_height m1 inout power
+    rect m1 0 0 $width $rail_inside
+    label_port VSS 0 0 $width $rail_inside m1 inout ground
+}
+
+# NWell band, or with an island: the island, the two edge columns and the strip.
+# Magic keeps one rectangle of a mask hint, so the pSD band is one box or none.
+proc irv::wells {{psd_band 1}} {
+    variable width
+    variable row_height
+    variable nwell_bottom
+    variable strip_bottom
+    variable island
+    variable island_space
+    variable shapes
+    if {![llength $island]} {
+        paint_box nwell 0 $nwell_bottom $width $row_height
+    } else {
+        lassign $island ix0 iy0 ix1 iy1
+        paint_box nwell $ix0 $iy0 $ix1 $iy1
+        paint_box nwell 0 $strip_bottom $width $row_height
+        paint_box nwell 0 $nwell_bottom [expr {$ix0 - $island_space}] $strip_bottom
+        paint_box nwell [expr {$ix1 + $island_space}] $nwell_bottom $width $strip_bottom
+    }
+    if {$psd_band} {
+        check_band $shapes
+        property MASKHINTS_PSD "0 $nwell_bottom $width $row_height"
+    }
+}
+
+# An n-type tie under the pSD band would become P+ (pSD.d1).
+proc irv::check_band {drawn} {
+    variable nwell_bottom
+    foreach shape $drawn {
+        lassign $shape layer x0 y0 x1 y1
+        if {[layer_class $layer] eq "ntie" && $y1 > $nwell_bottom - 0.03 + 1e-6} {
+            refuse "the n-type tie $layer $x0 $y0 $x1 $y1 lies under the pSD band: draw the cell without the band"
+        }
+    }
+}
+
+proc irv::finish {gds_dir lef_dir} {
+    variable cell
+    variable width
+    variable row_height
+    variable site_name
+    variable pins
+    if {[lsort [lrange $pins 0 end]] ne [lsort -unique $pins]} {
+        refuse "a port is labelled twice: $pins"
+    }
+    property FIXED_BBOX "0 0 $width $row_height"
+    property MASKHINTS_THKOX "0 0 $width $row_height"
+    property LEFclass CORE
+    property LEFsite $site_name
+    property LEFsymmetry "X Y"
+    file mkdir $gds_dir $lef_dir
+    gds write [file join $gds_dir $cell.gds]
+    set lef [file join $lef_dir $cell.lef]
+    lef write $lef -nomaster
+    set channel [open $lef r]
+    set text [read $channel]
+    close $channel
+    set channel [open $lef w]
+    puts -nonewline $channel "# Written by Magic from layout/$cell.tcl.\n$text"
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Site abstract
+# ------------------------------------------------------------------------------
+
+proc irv::site_lef {path} {
+    variable site_name
+    variable site_width
+    variable row_height
+    set text [join [list \
+        "# Written by layout/template.tcl (irv::site_lef)." \
+        "VERSION 5.7 ;" \
+        "BUSBITCHARS \"\[\]\" ;" \
+        "DIVIDERCHAR \"/\" ;" \
+        "" \
+        "SITE $site_name" \
+        "  CLASS CORE ;" \
+        "  SYMMETRY Y ;" \
+        "  SIZE [format %.2f $site_width] BY [format %.2f $row_height] ;" \
+        "END $site_name" \
+        "" \
+        "END LIBRARY"] "\n"]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}

@@ -1,0 +1,46 @@
+# Irvane
+
+Irvane is a library of 3.3 V row cells for the IHP SG13G2 process. It lets 1.2 V core logic drive shared 3.3 V on-chip lines. Every transistor is a thick-oxide device (sg13_hv_nmos, sg13_hv_pmos), and the cells sit in rows of their own, fed by VDDH and VSS on Metal1 rails. The level converters will also take the 1.2 V supply VDDL on a Metal2 pin.
+
+## 1. Cells
+
+The cells built so far are listed below. The row template that every cell follows is described in doc/template.rst.
+
+| cell       | function | sites | area (um2) |
+|------------|----------|-------|------------|
+| irv_inv_1  | Y = !A   | 3     | 9.68       |
+| irv_tap    | ties     | 4     | 12.90      |
+| irv_fill_1 | filler   | 1     | 3.23       |
+
+The areas are those reported by `signoff run signoff/irv.toml`. The rest of the plan's twelve cells, the up-converter study, the Liberty views and the bus-port block are listed as open rows in signoff/pending.
+
+## 2. Sources and views
+
+Each view is built from a committed source into build/, which is never committed.
+
+| view        | source                       | built into          | committed |
+|-------------|------------------------------|---------------------|-----------|
+| schematic   | xschem/CELL.sch, CELL.sym    | build/netlist       | source    |
+| layout      | layout/CELL.tcl (Magic)      | build/gds           | script    |
+| LEF         | written by Magic with the GDS | build/lef          | lef/      |
+| site LEF    | layout/template.tcl          | build/lef           | lef/      |
+| Verilog     | verilog/CELL.v               |                     | yes       |
+
+After a layout change, `make lef` copies the rebuilt abstracts into lef/, because sign-off compares the committed LEF with the one just built.
+
+## 3. Commands
+
+Two commands are used:
+
+    make          # builds every view, then runs signoff on the full cell set
+    make test     # the tcltest suites, then the CI order below
+
+`make test` runs the unit tests, builds the views, runs `signoff run signoff/irv.toml -D set=central --only drawn,models`, then the whole `signoff run signoff/irv.toml`, and prints signoff/pending. It prints the time of each stage and fails when signoff fails. CI calls it through .ci/run, which installs the Debian packages it needs first.
+
+## 4. Sign-off
+
+The project needs the command `signoff`, which is installed with the machine. It is configured by signoff/irv.toml, which includes the locked specification signoff/irv.limits.toml and one cell set (signoff/set-central.toml or signoff/set-full.toml, chosen with `-D set=central` or `-D set=full`). The last line of a run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+## 5. Tools
+
+The flow uses Magic, xschem, ngspice, Netgen, KLayout, Icarus Verilog and OpenROAD as installed on the machine, with the IHP SG13G2 PDK under $PDK_ROOT. The Debian packages make, tcl8.6, patch and rsync are installed by .ci/run where they are missing. Every package that the plan names is served.
