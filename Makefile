@@ -56,11 +56,15 @@ signoff: views
 # Tests and the CI order
 # ------------------------------------------------------------------------------
 
-test: unit
-	tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views
-	tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models
-	tclsh tests/stage.tcl whole signoff run $(CONFIG); status=$$?; \
-	    $(MAKE) --no-print-directory pending; exit $$status
+# Each stage runs only if the ones before it passed, and the pending list is printed whatever happened.
+test:
+	@status=0; \
+	tclsh tests/stage.tcl unit tclsh tests/all.tcl || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl whole signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit:
 	tclsh tests/stage.tcl unit tclsh tests/all.tcl

@@ -5,7 +5,7 @@ Irvane design review table
 1. Findings on the plan
 =======================
 
-The plan was reviewed against the requirements before design work began. Each finding below gives the failing case, its severity, the fix now in the plan and the test or run that covers it. A finding whose part is not built yet is marked "not covered yet", with the part that will cover it, and that part stands as a row of signoff/pending.
+The findings below come from the review of the plan that preceded design work. Each gives the failing case, its severity, the fix now in the plan and the test or run that covers it. A finding whose part is not built yet is marked "not covered yet", with the part that will cover it, and that part stands as a row of signoff/pending.
 
 .. table:: First review
 
