@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef signoff test unit central whole pending clean
+.PHONY: all views lef signoff test unit pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -59,7 +59,7 @@ signoff: views
 # Each stage runs only if the ones before it passed, and the pending list is printed whatever happened.
 test:
 	@status=0; \
-	tclsh tests/stage.tcl unit tclsh tests/all.tcl || status=$$?; \
+	$(MAKE) --no-print-directory unit || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl whole signoff run $(CONFIG) || status=$$?; \
