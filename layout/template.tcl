@@ -15,7 +15,6 @@ namespace eval irv {
     variable m1_first_track 2
     variable m1_last_track  14
     variable m2_pitch       0.48
-    variable m2_offset      0.24
     variable nwell_bottom   2.94
     variable nplus_bottom   0.31
     variable nplus_top      2.32
@@ -36,6 +35,7 @@ namespace eval irv {
     # ------------------------------------------------------------------------
     variable via_half       0.095
     variable via_endcap     0.05
+    variable via_side       0.01
     variable pin_height     0.21
     variable side_activ     0.105
     variable side_poly      0.09
@@ -96,25 +96,39 @@ proc irv::m1_track_y {track} {
     expr {$m1_pitch * $track}
 }
 
+# Metal2 tracks strictly inside the cell, on the kit's grid (x = 0.48 k).
 proc irv::m2_tracks {} {
     variable width
     variable m2_pitch
-    variable m2_offset
     set tracks {}
-    for {set x $m2_offset} {$x < $width} {set x [expr {$x + $m2_pitch}]} {
-        lappend tracks [expr {round($x * 1000) / 1000.0}]
+    for {set k 1} {$k * $m2_pitch < $width - 1e-6} {incr k} {
+        lappend tracks [expr {round($k * $m2_pitch * 1000) / 1000.0}]
     }
     return $tracks
 }
 
-# Metal2 tracks on which a Via1 lands inside x0..x1 with its endcap.
-proc irv::landings {x0 x1} {
+# Interior Metal2 tracks on which a Via1 fits inside one of the boxes, with
+# the endcap on two opposite sides and the side enclosure on the other two.
+proc irv::landings {boxes} {
     variable via_half
     variable via_endcap
+    variable via_side
     set found {}
     foreach track [m2_tracks] {
-        if {$x0 <= $track - $via_half - $via_endcap + 1e-6 && $x1 >= $track + $via_half + $via_endcap - 1e-6} {
-            lappend found $track
+        foreach box $boxes {
+            lassign $box x0 y0 x1 y1
+            set fits 0
+            foreach {across along} [list $via_endcap $via_side $via_side $via_endcap] {
+                if {$x0 <= $track - $via_half - $across + 1e-6
+                        && $x1 >= $track + $via_half + $across - 1e-6
+                        && $y1 - $y0 >= 2 * ($via_half + $along) - 1e-6} {
+                    set fits 1
+                }
+            }
+            if {$fits} {
+                lappend found $track
+                break
+            }
         }
     }
     return $found
@@ -255,13 +269,12 @@ proc irv::check_rect {layer x0 y0 x1 y1} {
     return $class
 }
 
-proc irv::check_pin_bar {name track x0 x1} {
-    set y [m1_track_y $track]
-    set found [landings $x0 $x1]
+proc irv::check_pin_landings {name boxes} {
+    set found [landings $boxes]
     if {[llength $found] < 2} {
-        refuse "pin $name on track $track reaches [llength $found] Metal2 track(s) ($found), two are needed"
+        refuse "pin $name reaches [llength $found] interior Metal2 track(s) ($found), two are needed"
     }
-    return $y
+    return $found
 }
 
 proc irv::check_island {x0 y0 x1 y1} {
@@ -285,12 +298,13 @@ proc irv::check_island {x0 y0 x1 y1} {
     }
 }
 
+# Tracks are counted from 1, the first interior track (x = 0.48).
 proc irv::check_vddl_track {track} {
     set tracks [m2_tracks]
-    if {![string is integer -strict $track] || $track < 0 || $track >= [llength $tracks]} {
-        refuse "VDDL Metal2 track '$track' is not one of 0 to [expr {[llength $tracks] - 1}]"
+    if {![string is integer -strict $track] || $track < 1 || $track > [llength $tracks]} {
+        refuse "VDDL Metal2 track '$track' is not one of the interior tracks 1 to [llength $tracks]"
     }
-    lindex $tracks $track
+    lindex $tracks [expr {$track - 1}]
 }
 
 # ------------------------------------------------------------------------------
@@ -362,13 +376,18 @@ proc irv::label_port {name x0 y0 x1 y1 layer class use} {
     lappend pins $name
 }
 
-# Signal pin: a Metal1 bar on a pin track that takes Via1 on two Metal2 tracks.
-proc irv::pin {name class track x0 x1} {
+# Signal pin: a Metal1 bar on a pin track, with any more Metal1 boxes of the
+# same pin, taking Via1 on two interior Metal2 tracks between them.
+proc irv::pin {name class track x0 x1 {more {}}} {
     variable pin_height
-    set y [check_pin_bar $name $track $x0 $x1]
+    set y [m1_track_y $track]
     set y0 [expr {$y - $pin_height / 2.0}]
     set y1 [expr {$y + $pin_height / 2.0}]
+    check_pin_landings $name [linsert $more 0 [list $x0 $y0 $x1 $y1]]
     rect m1 $x0 $y0 $x1 $y1
+    foreach box $more {
+        rect m1 {*}$box
+    }
     label_port $name $x0 $y0 $x1 $y1 m1 $class signal
 }
 
@@ -458,8 +477,20 @@ proc irv::finish {gds_dir lef_dir} {
     set text [read $channel]
     close $channel
     set channel [open $lef w]
-    puts -nonewline $channel "# Written by Magic from layout/$cell.tcl.\n$text"
+    puts -nonewline $channel [lef_text $cell $text]
     close $channel
+}
+
+# Magic still writes NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and
+# OpenROAD warns about in every file, so the line is dropped.
+proc irv::lef_text {cell text} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*NOWIREEXTENSIONATPIN\M} $line]} {
+            lappend kept $line
+        }
+    }
+    return "# Written by Magic from layout/$cell.tcl.\n[join $kept \n]"
 }
 
 # ------------------------------------------------------------------------------

@@ -171,30 +171,63 @@ test template-2.6 {pin on an off track refused} -body {
 # Pin bars and Metal2 landings
 # ------------------------------------------------------------------------------
 
-test template-3.1 {Metal2 tracks of a 3-site cell} -body {
+test template-3.1 {interior Metal2 tracks of a 3-site cell on the kit grid} -body {
     irv::m2_tracks
-} -result {0.24 0.72 1.2}
+} -result {0.48 0.96}
 
-test template-3.2 {bar reaching exactly two tracks accepted} -body {
-    list [irv::landings 0.095 0.865] [irv::check_pin_bar A 7 0.095 0.865]
-} -result {{0.24 0.72} 2.94}
+test template-3.2 {interior Metal2 tracks of a 1-site cell} -body {
+    fresh 1
+    irv::m2_tracks
+} -cleanup fresh -result {}
 
-test template-3.3 {bar reaching one track refused} -body {
-    irv::check_pin_bar A 7 0.095 0.5
-} -returnCodes error -match glob -result {irv template: irv_test: pin A on track 7 reaches 1 Metal2 track(s) (0.24), two are needed}
+test template-3.3 {bar reaching exactly two interior tracks accepted} -body {
+    irv::check_pin_landings A {{0.335 2.835 1.105 3.045}}
+} -result {0.48 0.96}
 
-test template-3.4 {bar ending at 0.860 refused} -body {
-    irv::check_pin_bar A 7 0.095 0.860
-} -returnCodes error -match glob -result {*: pin A on track 7 reaches 1 Metal2 track(s) *, two are needed}
+test template-3.4 {bar ending at 1.100 reaches one track and is refused} -body {
+    irv::check_pin_landings A {{0.335 2.835 1.100 3.045}}
+} -returnCodes error -match glob -result {irv template: irv_test: pin A reaches 1 interior Metal2 track(s) (0.48), two are needed}
 
-test template-3.5 {bar starting at 0.100 refused} -body {
-    irv::check_pin_bar A 7 0.100 0.865
-} -returnCodes error -match glob -result {*: pin A on track 7 reaches 1 Metal2 track(s) *, two are needed}
+test template-3.5 {bar starting at 0.340 reaches one track and is refused} -body {
+    irv::check_pin_landings A {{0.340 2.835 1.105 3.045}}
+} -returnCodes error -match glob -result {*: pin A reaches 1 interior Metal2 track(s) (0.96), two are needed}
 
-test template-3.6 {pin draws a 0.21 bar centred on its track} -body {
-    irv::pin A input 7 0.095 0.865
+test template-3.6 {bar 0.205 tall has no side enclosure and is refused} -body {
+    irv::check_pin_landings A {{0.335 2.835 1.105 3.040}}
+} -returnCodes error -match glob -result {*: pin A reaches 0 interior Metal2 track(s) (), two are needed}
+
+test template-3.7 {edge tracks are never counted} -body {
+    list [irv::landings {{-0.2 2.835 0.2 3.045}}] [irv::landings {{1.2 2.835 1.6 3.045}}]
+} -result {{} {}}
+
+test template-3.8 {bar reaching an interior and an edge track refused} -body {
+    irv::check_pin_landings Y {{0.815 2.835 1.6 3.045}}
+} -returnCodes error -match glob -result {*: pin Y reaches 1 interior Metal2 track(s) (0.96), two are needed}
+
+test template-3.9 {bar reaching only an edge track refused} -body {
+    irv::check_pin_landings Y {{1.2 2.835 1.6 3.045}}
+} -returnCodes error -match glob -result {*: pin Y reaches 0 interior Metal2 track(s) (), two are needed}
+
+test template-3.10 {vertical strap 0.21 wide lands with endcaps along it} -body {
+    irv::landings {{0.855 2.0 1.065 2.29}}
+} -result 0.96
+
+test template-3.11 {vertical strap 0.285 long has no endcaps and lands nowhere} -body {
+    irv::landings {{0.855 2.0 1.065 2.285}}
+} -result {}
+
+test template-3.12 {bar and strap of one pin together reach two tracks} -body {
+    irv::check_pin_landings Y {{0.335 1.995 0.855 2.205} {0.855 2.0 1.065 3.8}}
+} -result {0.48 0.96}
+
+test template-3.13 {pin draws its bar and its other boxes, labelled on the bar} -body {
+    irv::pin Y output 5 0.335 1.065 {{0.855 2.0 1.065 3.8}}
     list [painted m1] [port_order]
-} -setup fresh -cleanup fresh -result {{{0.095 2.835 0.865 3.045}} {{label A c m1} {port make 1}}}
+} -setup fresh -cleanup fresh -result {{{0.335 1.995 1.065 2.205} {0.855 2.0 1.065 3.8}} {{label Y c m1} {port make 1}}}
+
+test template-3.14 {pin reaching one track draws nothing} -body {
+    list [catch {irv::pin A input 7 0.335 0.9} message] $message [painted m1]
+} -setup fresh -cleanup fresh -result {1 {irv template: irv_test: pin A reaches 1 interior Metal2 track(s) (0.48), two are needed} {}}
 
 # ------------------------------------------------------------------------------
 # Diffusion bands
@@ -459,26 +492,26 @@ test template-7.15 {wells with an island paint island, strip and columns} -body 
 # VDDL Metal2 track
 # ------------------------------------------------------------------------------
 
-test template-8.1 {VDDL track 0 accepted} -body {
-    irv::check_vddl_track 0
-} -result 0.24
+test template-8.1 {VDDL track 1 accepted} -body {
+    irv::check_vddl_track 1
+} -result 0.48
 
-test template-8.2 {VDDL last track accepted} -body {
+test template-8.2 {VDDL last interior track accepted} -body {
     irv::check_vddl_track 2
-} -result 1.2
+} -result 0.96
 
-test template-8.3 {VDDL track -1 refused} -body {
-    irv::check_vddl_track -1
-} -returnCodes error -match glob -result {irv template: irv_test: VDDL Metal2 track '-1' is not one of 0 to 2}
+test template-8.3 {VDDL track 0, the left edge, refused} -body {
+    irv::check_vddl_track 0
+} -returnCodes error -match glob -result {irv template: irv_test: VDDL Metal2 track '0' is not one of the interior tracks 1 to 2}
 
-test template-8.4 {VDDL track past the last refused} -body {
+test template-8.4 {VDDL track 3, the right edge, refused} -body {
     irv::check_vddl_track 3
-} -returnCodes error -match glob -result {*: VDDL Metal2 track '3' is not one of 0 to 2}
+} -returnCodes error -match glob -result {*: VDDL Metal2 track '3' is not one of the interior tracks 1 to 2}
 
 test template-8.5 {VDDL pin drawn on its track as a power port} -body {
     irv::vddl_pin 5
     list [painted m2] [lrange $::calls end-3 end]
-} -setup {fresh 12} -cleanup fresh -result {{{2.49 2.52 2.79 4.20}} {{label VDDL c m2} {port make 1} {port class inout} {port use power}}}
+} -setup {fresh 12} -cleanup fresh -result {{{2.25 2.52 2.55 4.20}} {{label VDDL c m2} {port make 1} {port class inout} {port use power}}}
 
 # ------------------------------------------------------------------------------
 # pSD band
@@ -645,10 +678,14 @@ test template-13.9 {LEF gains a comment line ahead of Magic's text} -body {
 } -cleanup fresh -result {{# Written by Magic from layout/irv_test.tcl.} {VERSION 5.7 ;}}
 
 test template-13.10 {label used twice refused} -body {
-    irv::pin A input 7 0.095 0.865
-    irv::pin A input 9 0.095 0.865
+    irv::pin A input 7 0.335 1.105
+    irv::pin A input 9 0.335 1.105
     irv::finish [file join $scratch gds] [file join $scratch lef]
 } -setup fresh -cleanup fresh -returnCodes error -match glob -result {irv template: irv_test: a port is labelled twice: A A}
+
+test template-13.12 {Magic's NOWIREEXTENSIONATPIN line dropped from the LEF} -body {
+    irv::lef_text irv_test "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR \"/\" ;\nEND LIBRARY"
+} -result "# Written by Magic from layout/irv_test.tcl.\nVERSION 5.7 ;\n  DIVIDERCHAR \"/\" ;\nEND LIBRARY"
 
 test template-13.11 {site abstract size and symmetry} -body {
     irv::site_lef [file join $scratch site IrvSite.lef]
