@@ -3,16 +3,17 @@
 # ------------------------------------------------------------------------------
 
 CELLS      := irv_inv_1 irv_tap irv_fill_1
+CANDIDATES := irv_lsup_dcvs irv_lsup_ccdcvs irv_lsup_conv1 irv_lsup_conv2
 BUILD      := build
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG     := signoff/irv.toml
 JOBS       ?= $(shell nproc)
 
-NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
-LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlist/%.spice)
+LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef signoff test unit pending clean
+.PHONY: all views lef signoff pin-access size study-contention test unit pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -43,7 +44,7 @@ $(SITE): layout/site.tcl layout/template.tcl
 
 # Copies the built abstracts over the committed ones, after a layout change.
 lef: views
-	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(SITE) lef/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(CANDIDATES:%=$(BUILD)/lef/%.lef) $(SITE) lef/
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -53,15 +54,40 @@ signoff: views
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
+# Pin access
+# ------------------------------------------------------------------------------
+
+# Reads the kit's tech LEF under PDK_ROOT, lef/irv_site.lef and every other
+# lef/irv_*.lef. IRV_LEF, a list of LEF files with the site first, replaces them.
+pin-access:
+	openroad -exit -no_init -no_splash block/pin_access.tcl
+
+# ------------------------------------------------------------------------------
+# Up-converter study
+# ------------------------------------------------------------------------------
+
+# Neither target runs in CI, since each takes minutes of every core.
+size: $(CANDIDATES:%=$(BUILD)/netlist/%.spice)
+	tclsh study/size.tcl search -jobs $(JOBS) $(CANDIDATES)
+
+study-contention: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
+	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
+	tclsh study/size.tcl evaluate -jobs $(JOBS) $(CANDIDATES)
+
+# ------------------------------------------------------------------------------
 # Tests and the CI order
 # ------------------------------------------------------------------------------
+
+STUDY_CHECKS := drc,abutment,lvs,pex,lef,original
 
 # Each stage runs only if the ones before it passed, and the pending list is printed whatever happened.
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory unit || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl pin_access $(MAKE) --no-print-directory pin-access || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl study signoff run $(CONFIG) -D set=study --only $(STUDY_CHECKS) || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl whole signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
