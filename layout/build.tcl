@@ -7,7 +7,9 @@ if {[catch {
     set here  [file dirname [file normalize [info script]]]
     set cell  $env(IRV_CELL)
     set build $env(IRV_BUILD)
-    drc off
+    # Magic 8.3 writes only the first rectangle of a mask hint set while its
+    # DRC is off, which would leave the pSD band of irv_tap in one piece.
+    drc on
     source [file join $here template.tcl]
     set folder $here
     if {[info exists env(IRV_LAYOUT_DIR)]} {

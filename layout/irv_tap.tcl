@@ -20,4 +20,4 @@ irv::rect hvpsc 1.07 0.38 1.23 2.25
 irv::rect m1    0.69 0    1.23 2.30
 
 irv::rails
-irv::wells 0
+irv::wells

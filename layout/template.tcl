@@ -21,8 +21,8 @@ namespace eval irv {
     variable pplus_bottom   3.56
     variable pplus_top      6.10
     variable edge_column    0.62
-    variable strip_bottom   5.88
-    variable island_top     4.08
+    variable strip_bottom   5.20
+    variable island_top     3.40
     variable island_bottom  0.31
     variable island_space   1.80
     variable island_margin  0.62
@@ -42,6 +42,8 @@ namespace eval irv {
     variable side_metal1    0.09
     variable side_metal2    0.105
     variable rail_space     0.22
+    variable psd_clearance  0.03
+    variable psd_width      0.31
     variable grid           0.005
 
     # state of the cell being drawn
@@ -233,9 +235,6 @@ proc irv::check_rect {layer x0 y0 x1 y1} {
                 if {$y1 > $pplus_top + 1e-6} {
                     refuse "$box ends above y = $pplus_top, too close to the NWell edge of an unflipped top row (NW.c1, NW.e1)"
                 }
-                if {[island_distance $x0 $y0 $x1 $y1] < 1e-6} {
-                    refuse "$box overlaps the VDDL island without its margin of $island_margin"
-                }
                 if {![in_vddh_well $x0 $x1]} {
                     refuse "$box is not inside the VDDH NWell with its margin of $island_margin beside the VDDL island (NW.c1, NW.e1)"
                 }
@@ -420,8 +419,11 @@ proc irv::rails {} {
 }
 
 # NWell band, or with an island: the island, the two edge columns and the strip.
-# Magic keeps one rectangle of a mask hint, so the pSD band is one box or none.
-proc irv::wells {{psd_band 1}} {
+# The strip is 1.52 tall, so the strips of two flipped rows merge to 3.04,
+# wider than the 2.99 at which the kit's deck grows nBuLay under an NWell.
+# Thinner strips leave nBuLay pieces of the neighbours' wells within 1.5 of
+# each other across a converter (NBL.b).
+proc irv::wells {} {
     variable width
     variable row_height
     variable nwell_bottom
@@ -437,22 +439,114 @@ proc irv::wells {{psd_band 1}} {
         paint_box nwell 0 $strip_bottom $width $row_height
         paint_box nwell 0 $nwell_bottom [expr {$ix0 - $island_space}] $strip_bottom
         paint_box nwell [expr {$ix1 + $island_space}] $nwell_bottom $width $strip_bottom
+        label_well VDDH 0 $strip_bottom $width $row_height
     }
-    if {$psd_band} {
-        check_band $shapes
-        property MASKHINTS_PSD "0 $nwell_bottom $width $row_height"
-    }
+    property MASKHINTS_PSD [join [psd_band $shapes] " "]
 }
 
-# An n-type tie under the pSD band would become P+ (pSD.d1).
-proc irv::check_band {drawn} {
+# The VDDH well of a converter has no tie of its own, and its PMOS bodies are
+# not all on one port, so the well is labelled as a piece of VDDH that the
+# taps of the row join.
+proc irv::label_well {name x0 y0 x1 y1} {
+    variable pins
+    set index [lsearch -exact $pins $name]
+    if {$index < 0} {
+        refuse "the well label $name has no port yet: draw irv::rails before irv::wells"
+    }
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c nwell
+    port make [expr {$index + 1}]
+    port class inout
+    port use power
+}
+
+# pSD band over the NWell band, flush with the side edges, with a hole around
+# every n-type tie that reaches it. The band stays whole along the top edge, so
+# it meets the band of the flipped row above whatever cell lies there.
+proc irv::psd_band {drawn} {
+    variable width
+    variable row_height
     variable nwell_bottom
+    variable psd_clearance
+    variable psd_width
+
+    # holes, as tie boxes grown by the clearance and clipped to the band
+    set holes {}
+    set edges [list 0 $width]
     foreach shape $drawn {
         lassign $shape layer x0 y0 x1 y1
-        if {[layer_class $layer] eq "ntie" && $y1 > $nwell_bottom - 0.03 + 1e-6} {
-            refuse "the n-type tie $layer $x0 $y0 $x1 $y1 lies under the pSD band: draw the cell without the band"
+        if {[layer_class $layer] ne "ntie"} {
+            continue
+        }
+        set hole {}
+        foreach value [list [expr {$x0 - $psd_clearance}] [expr {$y0 - $psd_clearance}] \
+                [expr {$x1 + $psd_clearance}] [expr {$y1 + $psd_clearance}]] {
+            lappend hole [expr {round($value * 1000) / 1000.0}]
+        }
+        lassign $hole hx0 hy0 hx1 hy1
+        set hy0 [expr {max($hy0, $nwell_bottom)}]
+        set hx0 [expr {max($hx0, 0)}]
+        set hx1 [expr {min($hx1, $width)}]
+        if {$hy1 <= $nwell_bottom + 1e-6} {
+            continue
+        }
+        lappend holes [list $hx0 $hy0 $hx1 $hy1]
+        lappend edges $hx0 $hx1
+    }
+
+    # vertical slabs between hole edges, each the band less its holes
+    set edges [lsort -real -unique $edges]
+    set slabs {}
+    foreach xa [lrange $edges 0 end-1] xb [lrange $edges 1 end] {
+        set spans [list [list $nwell_bottom $row_height]]
+        foreach hole [lsort -real -index 1 $holes] {
+            lassign $hole hx0 hy0 hx1 hy1
+            if {$hx0 > $xa + 1e-6 || $hx1 < $xb - 1e-6} {
+                continue
+            }
+            set kept {}
+            foreach span $spans {
+                lassign $span ya yb
+                if {$hy0 > $ya + 1e-6} {
+                    lappend kept [list $ya [expr {min($yb, $hy0)}]]
+                }
+                if {$hy1 < $yb - 1e-6} {
+                    lappend kept [list [expr {max($ya, $hy1)}] $yb]
+                }
+            }
+            set spans $kept
+        }
+        lappend slabs [list $xa $xb $spans]
+    }
+
+    # neighbouring slabs with the same spans become one box
+    set band {}
+    set merged {}
+    set open {}
+    foreach slab $slabs {
+        lassign $slab xa xb spans
+        if {[llength $open] && [lindex $open 2] eq $spans} {
+            lset open 1 $xb
+        } else {
+            if {[llength $open]} {
+                lappend merged $open
+            }
+            set open $slab
         }
     }
+    lappend merged $open
+    foreach slab $merged {
+        lassign $slab xa xb spans
+        foreach span $spans {
+            lassign $span ya yb
+            set box [list $xa $ya $xb $yb]
+            if {$xb - $xa < $psd_width - 1e-6 || $yb - $ya < $psd_width - 1e-6} {
+                refuse "the pSD band piece $box is narrower than pSD.a ($psd_width)"
+            }
+            lappend band $box
+        }
+    }
+    return $band
 }
 
 proc irv::finish {gds_dir lef_dir} {

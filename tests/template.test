@@ -406,31 +406,31 @@ test template-6.7 {strip joining VSS still keeps clear of VDDH} -body {
 # ------------------------------------------------------------------------------
 
 test template-7.1 {island at its limits accepted} -body {
-    irv::check_island 2.42 0.31 3.34 4.08
+    irv::check_island 2.42 0.31 3.34 3.40
 } -setup {fresh 12} -cleanup fresh -result {}
 
 test template-7.2 {island 2.415 from the left edge refused} -body {
-    irv::check_island 2.415 0.31 3.34 4.08
+    irv::check_island 2.415 0.31 3.34 3.40
 } -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {irv template: irv_test: VDDL island 2.415 to 3.34 comes within 2.42 of a side edge*}
 
 test template-7.3 {island 2.415 from the right edge refused} -body {
-    irv::check_island 2.42 0.31 3.345 4.08
+    irv::check_island 2.42 0.31 3.345 3.40
 } -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island 2.42 to 3.345 comes within 2.42 of a side edge*}
 
 test template-7.4 {island from y = 0.305 refused} -body {
-    irv::check_island 2.42 0.305 3.34 4.08
-} -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island 0.305 to 4.08 leaves y = 0.31 to 4.08}
+    irv::check_island 2.42 0.305 3.34 3.40
+} -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island 0.305 to 3.40 leaves y = 0.31 to 3.40}
 
-test template-7.5 {island to y = 4.085 refused} -body {
-    irv::check_island 2.42 0.31 3.34 4.085
-} -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island 0.31 to 4.085 leaves y = 0.31 to 4.08}
+test template-7.5 {island to y = 3.405 refused} -body {
+    irv::check_island 2.42 0.31 3.34 3.405
+} -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island 0.31 to 3.405 leaves y = 0.31 to 3.40}
 
 test template-7.6 {island 0.62 wide accepted} -body {
-    irv::check_island 2.42 0.31 3.04 4.08
+    irv::check_island 2.42 0.31 3.04 3.40
 } -setup {fresh 12} -cleanup fresh -result {}
 
 test template-7.7 {island 0.615 wide refused} -body {
-    irv::check_island 2.42 0.31 3.035 4.08
+    irv::check_island 2.42 0.31 3.035 3.40
 } -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island is narrower than NW.a (0.62)}
 
 test template-7.8 {island 0.615 tall refused} -body {
@@ -438,38 +438,45 @@ test template-7.8 {island 0.615 tall refused} -body {
 } -setup {fresh 12} -cleanup fresh -returnCodes error -match glob -result {*: VDDL island is narrower than NW.a (0.62)}
 
 test template-7.9 {hvpdiff inside the island with 0.62 margin accepted} -body {
-    irv::check_rect hvpdiff 3.04 0.93 4.64 3.46
+    irv::check_rect hvpdiff 3.04 0.93 4.64 2.78
 } -setup {
     fresh 16
-    irv::vddl_island 2.42 0.31 5.26 4.08
+    irv::vddl_island 2.42 0.31 5.26 3.40
 } -cleanup fresh -result pplus
 
 test template-7.10 {hvpdiff inside the island with 0.615 margin refused} -body {
-    irv::check_rect hvpdiff 3.035 0.93 4.64 3.46
+    irv::check_rect hvpdiff 3.04 0.93 4.64 2.785
 } -setup {
     fresh 16
-    irv::vddl_island 2.42 0.31 5.26 4.08
-} -cleanup fresh -returnCodes error -match glob -result {*: hvpdiff box 3.035 0.93 4.64 3.46 starts below y = 3.56*}
+    irv::vddl_island 2.42 0.31 5.26 3.40
+} -cleanup fresh -returnCodes error -match glob -result {*: hvpdiff box 3.04 0.93 4.64 2.785 starts below y = 3.56*}
 
-test template-7.11 {hvpdiff overlapping the island refused} -body {
-    irv::check_rect hvpdiff 3.04 3.56 4.64 4.5
+test template-7.10a {hvpdiff 0.615 from the island's left edge refused} -body {
+    irv::check_rect hvpdiff 3.035 0.93 4.64 2.78
 } -setup {
     fresh 16
-    irv::vddl_island 2.42 0.31 5.26 4.08
-} -cleanup fresh -returnCodes error -match glob -result {*: hvpdiff box * overlaps the VDDL island without its margin of 0.62}
+    irv::vddl_island 2.42 0.31 5.26 3.40
+} -cleanup fresh -returnCodes error -match glob -result {*: hvpdiff box 3.035 0.93 4.64 2.78 starts below y = 3.56*}
+
+test template-7.11 {hvpdiff reaching into the island from above refused} -body {
+    irv::check_rect hvpdiff 3.04 3.20 4.64 3.70
+} -setup {
+    fresh 16
+    irv::vddl_island 2.42 0.31 5.26 3.40
+} -cleanup fresh -returnCodes error -match glob -result {*: hvpdiff box * starts below y = 3.56*}
 
 test template-7.12 {hvndiff 0.62 from the island accepted} -body {
     irv::check_rect hvndiff 0.5 0.31 1.80 2.32
 } -setup {
     fresh 12
-    irv::vddl_island 2.42 0.31 3.34 4.08
+    irv::vddl_island 2.42 0.31 3.34 3.40
 } -cleanup fresh -result nplus
 
 test template-7.13 {hvndiff 0.615 from the island refused} -body {
     irv::check_rect hvndiff 0.5 0.31 1.805 2.32
 } -setup {
     fresh 12
-    irv::vddl_island 2.42 0.31 3.34 4.08
+    irv::vddl_island 2.42 0.31 3.34 3.40
 } -cleanup fresh -returnCodes error -match glob -result {*: hvndiff box 0.5 0.31 1.805 2.32 lies within 0.62 of the VDDL island*}
 
 # With an island the NWell leaves a 1.80 gap beside it, so P+ Activ there has no well.
@@ -477,7 +484,7 @@ test template-7.14 {hvpdiff in the well gap beside the island refused} -body {
     irv::check_rect hvpdiff 1.0 3.56 1.6 5.0
 } -setup {
     fresh 12
-    irv::vddl_island 2.42 0.31 3.34 4.08
+    irv::vddl_island 2.42 0.31 3.34 3.40
 } -cleanup fresh -returnCodes error -match glob -result {irv template: irv_test: hvpdiff box 1.0 3.56 1.6 5.0 *}
 
 test template-7.15 {wells with an island paint island, strip and columns} -body {
@@ -485,8 +492,9 @@ test template-7.15 {wells with an island paint island, strip and columns} -body 
     lmap box [painted nwell] {lmap value $box {format %.3f $value}}
 } -setup {
     fresh 12
-    irv::vddl_island 2.42 0.31 3.34 4.08
-} -cleanup fresh -result {{2.420 0.310 3.340 4.080} {0.000 5.880 5.760 6.720} {0.000 2.940 0.620 5.880} {5.140 2.940 5.760 5.880}}
+    irv::rails
+    irv::vddl_island 2.42 0.31 3.34 3.40
+} -cleanup fresh -result {{2.420 0.310 3.340 3.400} {0.000 5.200 5.760 6.720} {0.000 2.940 0.620 5.200} {5.140 2.940 5.760 5.200}}
 
 # ------------------------------------------------------------------------------
 # VDDL Metal2 track
@@ -517,25 +525,71 @@ test template-8.5 {VDDL pin drawn on its track as a power port} -body {
 # pSD band
 # ------------------------------------------------------------------------------
 
-test template-9.1 {band over a drawn NWell tie refused} -body {
-    irv::wells
-} -setup {
-    fresh
-    irv::rect hvnsd 0.5 3.56 0.9 4.0
-} -cleanup fresh -returnCodes error -match glob -result {irv template: irv_test: the n-type tie hvnsd 0.5 3.56 0.9 4.0 lies under the pSD band*}
-
-test template-9.2 {no band over a drawn NWell tie accepted} -body {
-    irv::wells 0
-    list [painted nwell] [recorded_property MASKHINTS_PSD]
-} -setup {
-    fresh
-    irv::rect hvnsd 0.5 3.56 0.9 4.0
-} -cleanup fresh -result {{{0 2.94 1.44 6.72}} {}}
-
-test template-9.3 {band recorded when no tie is drawn} -body {
+test template-9.1 {band recorded over the whole width when no tie is drawn} -body {
     irv::wells
     recorded_property MASKHINTS_PSD
 } -setup fresh -cleanup fresh -result {0 2.94 1.44 6.72}
+
+test template-9.2 {band holed around an NWell tie and whole along the top edge} -body {
+    irv::psd_band {{hvnsd 0.62 3.56 1.30 6.10}}
+} -setup {fresh 4} -cleanup fresh -result {{0 2.94 0.59 6.72} {0.59 2.94 1.33 3.53} {0.59 6.13 1.33 6.72} {1.33 2.94 1.92 6.72}}
+
+test template-9.3 {holes of two ties found in either order} -body {
+    list [irv::psd_band {{hvnsd 3.00 3.56 3.40 4.00} {hvnsd 0.62 3.56 1.30 6.10}}] \
+        [irv::psd_band {{hvnsd 0.62 3.56 1.30 6.10} {hvnsd 3.00 3.56 3.40 4.00}}]
+} -setup {fresh 10} -cleanup fresh -result [lrepeat 2 {{0 2.94 0.59 6.72} {0.59 2.94 1.33 3.53} {0.59 6.13 1.33 6.72} {1.33 2.94 2.97 6.72} {2.97 2.94 3.43 3.53} {2.97 4.03 3.43 6.72} {3.43 2.94 4.8 6.72}}]
+
+test template-9.4 {tie ending at y = 2.91 below the band makes no hole} -body {
+    irv::psd_band {{hvnsd 0.62 2.40 1.30 2.91} {hvpdiff 0.62 3.56 1.30 6.10}}
+} -setup {fresh 4} -cleanup fresh -result {{0 2.94 1.92 6.72}}
+
+test template-9.5 {tie ending at y = 2.915 reaches the band and lifts it} -body {
+    irv::psd_band {{hvnsd 0.62 2.40 1.30 2.915}}
+} -setup {fresh 4} -cleanup fresh -result {{0 2.94 0.59 6.72} {0.59 2.945 1.33 6.72} {1.33 2.94 1.92 6.72}}
+
+test template-9.6 {band piece 0.31 wide accepted} -body {
+    irv::psd_band {{hvnsd 0.34 3.56 0.80 6.10}}
+} -setup {fresh 4} -cleanup fresh -result {{0 2.94 0.31 6.72} {0.31 2.94 0.83 3.53} {0.31 6.13 0.83 6.72} {0.83 2.94 1.92 6.72}}
+
+test template-9.7 {band piece 0.305 wide refused} -body {
+    irv::psd_band {{hvnsd 0.335 3.56 0.80 6.10}}
+} -setup {fresh 4} -cleanup fresh -returnCodes error -match glob -result {irv template: irv_test: the pSD band piece 0 2.94 0.305 6.72 is narrower than pSD.a (0.31)}
+
+test template-9.8 {tie at the right edge leaves too narrow a piece beyond it} -body {
+    irv::psd_band {{hvnsd 1.20 3.56 1.815 6.10}}
+} -setup {fresh 4} -cleanup fresh -returnCodes error -match glob -result {*: the pSD band piece 1.845 2.94 1.92 6.72 is narrower than pSD.a (0.31)}
+
+test template-9.8a {band piece above a tie 0.31 tall accepted} -body {
+    lindex [irv::psd_band {{hvnsd 0.62 3.56 1.30 6.38}}] 2
+} -setup {fresh 4} -cleanup fresh -result {0.59 6.41 1.33 6.72}
+
+test template-9.8b {band piece above a tie 0.305 tall refused} -body {
+    irv::psd_band {{hvnsd 0.62 3.56 1.30 6.385}}
+} -setup {fresh 4} -cleanup fresh -returnCodes error -match glob -result {*: the pSD band piece 0.59 6.415 1.33 6.72 is narrower than pSD.a (0.31)}
+
+test template-9.9 {wells writes every band piece into the mask hint} -body {
+    irv::wells
+    recorded_property MASKHINTS_PSD
+} -setup {
+    fresh 4
+    irv::rect hvnsd 0.62 3.56 1.30 6.10
+} -cleanup fresh -result {0 2.94 0.59 6.72 0.59 2.94 1.33 3.53 0.59 6.13 1.33 6.72 1.33 2.94 1.92 6.72}
+
+test template-9.10 {island cell labels its VDDH well as a VDDH port piece} -body {
+    irv::rails
+    irv::wells
+    lrange [port_order] end-1 end
+} -setup {
+    fresh 12
+    irv::vddl_island 2.42 0.31 3.34 3.40
+} -cleanup fresh -result {{label VDDH c nwell} {port make 1}}
+
+test template-9.11 {island cell without rails refused at the well label} -body {
+    irv::wells
+} -setup {
+    fresh 12
+    irv::vddl_island 2.42 0.31 3.34 3.40
+} -cleanup fresh -returnCodes error -match glob -result {*: the well label VDDH has no port yet: draw irv::rails before irv::wells}
 
 # ------------------------------------------------------------------------------
 # Layers

@@ -159,7 +159,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 130 0 0 {name=MN1
 l=0.45u
-w=1.50u
+w=0.85u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -167,7 +167,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 130 0 0 {name=MN2
 l=0.45u
-w=1.50u
+w=0.85u
 ng=1
 m=1
 model=sg13_hv_nmos
