@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlis
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef signoff pin-access size study-contention test unit pending clean
+.PHONY: all views lef signoff pin-access size study-contention study-tables test unit pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -73,6 +73,10 @@ size: $(CANDIDATES:%=$(BUILD)/netlist/%.spice)
 study-contention: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
 	tclsh study/size.tcl evaluate -jobs $(JOBS) $(CANDIDATES)
+
+# Writes doc/lsup_sizing.rst from study/sizes.csv, study/contention.csv and lef/.
+study-tables:
+	tclsh study/tables.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and the CI order

@@ -20,7 +20,8 @@ The findings below come from the review of the plan that preceded design work. E
    R2    Magic's ntap layer writes nBuLay over the whole        high      Ties drawn with hvnsd and hvpsd only. The         The drc check places each cell between irv_tap
          NWell, which brings NBL.c to NBL.e against every                 template refuses ntap and hvntap.                 cells, and the abutment check lays irv_tap
          neighbour.                                                                                                         against every cell in every flip. Both pass for
-                                                                                                                            irv_inv_1, irv_tap and irv_fill_1.
+                                                                                                                            irv_inv_1, irv_tap, irv_fill_1 and the four
+                                                                                                                            candidates, whose islands hold hvnsd ties.
    R3    A latch sized at ss and 125 C fails at 25 C and        high      Size at ss for -40, 25 and 125 C with 20          Not covered yet. The spec row lsup_contention
          -40 C with VDDL at 1.08 V.                                       mismatch samples. The locked row lists both       in the whole run (plan:cell:irv_lsup_1).
                                                                           corners and the three temperatures.
@@ -39,44 +40,63 @@ The findings below come from the review of the plan that preceded design work. E
                                                                           !oe and irv_buf_2 drives ack from oe.
    ====  =====================================================  ========  ================================================  ==================================================
 
-2. Cases from the second review
-===============================
+2. Findings after the first cells
+=================================
 
-The cases below were found by reading the plan and the specification. Each was run as far as the parts built so far allow.
+The cases below came from a second reading of the plan, from the first cells drawn in the template, from an OpenROAD probe of their abstracts, and from a review of the plan's change that followed. Each is fixed in the plan as stated, and the last column gives what checks it now.
 
-.. table:: Second review
+.. table:: Findings after the first cells
 
    ====  =====================================================  ========  ================================================  ==================================================
-   id    failing case                                           severity  fix or status                                     covered by
+   id    failing case                                           severity  fix                                               covered by
    ====  =====================================================  ========  ================================================  ==================================================
-   S1    The latch is sized and tested only where the PMOS is   high      Held. tclsh study/probes/latch_corner.tcl (a      Not covered yet. The sizing rule of the study
-         slow or typical. A slow NMOS with a fast PMOS is the             DCVS latch at schematic level, no mismatch,       now includes the sf corner and a binding
-         worst die.                                                       VDDL 1.08 V, VDDH 3.6 V, -40 C, 5 fF, PMOS        project row there (plan:study:sizing_sf).
-                                                                          0.5/0.40) gives, with pull-downs of 2.2/0.45,
-                                                                          rise and fall of 2.95 and 4.55 ns at ss and
-                                                                          6.34 and 8.59 ns at sf. The ss-sized latch
-                                                                          misses the 5 ns of lsup_contention at sf.
-   S2    With VDDL at 0 V the enables of irv_ebufn_2 and        high      Not built yet. Every tri-state enable path must   Not covered yet (plan:cell:irv_lsebufn_4,
-         irv_lsebufn_4 are undefined and two drivers can                  settle disabled with VDDL at 0 V, and Z current   plan:bench:bus_off).
-         fight on the bus.                                                is checked in that state.
-   S3    Taps start at the left end at a pitch of 30 and        medium    Held by arithmetic: Activ near x = 57 lies about  Not covered yet. The block flow places a tap at
-         nothing is placed at the right end. A row 57.6 wide              26 from the tie at x = 29.76, over the 20 of      both ends of every row (plan:block:taps), and
-         leaves its last cell 26 from a tie.                              LU.a. The tap policy of the template now puts     the routed check judges it.
-                                                                          irv_tap at both ends of every row.
-   S4    A one-site filler between two converters whose         medium    Fixed in another way. Every cell holds VDDH       The rule is enforced by irv::check_island and
-         islands face each other is an NWell finger 0.48                  NWell within 0.62 of each side edge, so a         irv::in_vddh_well, with cases just past each
-         wide (NW.a).                                                     filler's neighbours always widen its well. The    limit in tests/template.test. The abutment check
-                                                                          island keeps 2.42 from the side edges, not 1.87   covers the filler against the cells drawn so
-                                                                          (finding T1 below).                               far, and no converter is drawn yet.
-   S5    N+ Activ has no lower bound, so an inverter with N+    medium    Fixed. N+ Activ and substrate ties start at       irv::check_rect refuses y0 below 0.31, with the
-         Activ at y = 0.15 faces an island across the VSS                 y = 0.31 or above in every cell.                  case at 0.305 in tests/template.test. irv_inv_1
-         rail at 0.46 (NW.d1 needs 0.62).                                                                                   starts at 1.42 and irv_tap at 0.31.
+   S1    A latch that met 5 ns at ss and -40 C (2.95 and 4.55   high      Sizing at ss and sf. The skew corner              study/size.tcl sizes every candidate at ss and sf,
+         ns) took 6.34 and 8.59 ns at sf in a schematic                   skew_1p08V_3p6V_m40C (sf) is added to the         -40, 25 and 125 C over 20 samples (make size,
+         probe (tclsh study/probes/latch_corner.tcl).                     specification, and lsup_contention binds at all   study/sizes.csv), and make study-contention runs
+                                                                          three corners.                                    the same cases on the extracted candidates
+                                                                                                                            (doc/lsup_study.rst). The row lsup_contention at
+                                                                                                                            the skew corner is not covered yet: it waits for
+                                                                                                                            irv_lsup_1 (plan:cell:irv_lsup_1).
+   S2    With VDDL at 0 V the enables of both driver groups     high      Every enable is active low, and each enable path  Not covered yet. The row lsup_off_default on
+         are left to leakage or history, and drivers with                 gets a high default from a PMOS leaker (C1).      irv_lsup_1 (irv:spec:lsup_off_default), the row
+         opposite data can short VDDH to VSS through the bus.                                                               of the same kind on irv_lsebufn_4
+                                                                                                                            (plan:cell:irv_lsebufn_4) and the block's bus_off
+                                                                                                                            bench (plan:bench:bus_off).
+   S3    Taps only from the left end at a pitch of 30 leave     high      irv_tap at both ends of every row and at a pitch  Not covered yet. The routed check at every
+         Activ near the right end of a 57.6 wide row about 26             of 30 or less between them.                       utilisation of the sweep (plan:block:taps,
+         from a tie (LU.a and LU.b allow 20).                                                                               plan:block:sweep).
+   S4    A one-site filler between two facing converters left   high      Every cell keeps VDDH NWell within 0.62 of each   The abutment check of the study stage in CI, which
+         a 0.48 wide NWell finger (NW.a 0.62). The first cells            side edge, and islands keep 2.42 from the side    places the four candidates, irv_inv_1, irv_tap and
+         showed a second case, a neighbour's P+ Activ only                edges (T1).                                       irv_fill_1 side by side in every pair and flip.
+         0.155 inside the NWell beside an island (NW.c1).                                                                   irv::check_island and irv::in_vddh_well refuse
+                                                                                                                            the cases just past each limit
+                                                                                                                            (tests/template.test).
+   S5    N+ Activ had no lower bound, so it could face an       medium    N+ Activ and substrate ties start at y = 0.31 or  irv::check_rect refuses y0 below 0.31, with the
+         island across the shared VSS rail at 0.46 (NW.d1                 above.                                            case at 0.305 in tests/template.test.
+         0.62).
+   P1    Metal2 tracks at x = 0.24 + 0.48 k, while the kit's    high      Metal2 tracks at x = 0.48 k. Every signal pin     block/pin_access.tcl in CI (stage pin_access) on
+         tech LEF and track file put them at 0.48 k. With the             takes Via1 on at least two tracks strictly        the kit's tracks in all four orientations, with
+         kit's tracks every signal pin of irv_inv_1 reached a             inside the cell, and the VDDL pin is centred on   the one-track case of tests/pin_access.test that
+         single Metal2 track.                                             one of them.                                      must fail. irv::pin refuses a pin on fewer than
+                                                                                                                            two interior tracks (tests/template.test).
+   C1    The VDDL-off state is set by leakage, which reverses   high      A PMOS leaker on the node that must end high,     Not covered yet. The study's VDDL-off table
+         between corners. At tt the last state is kept, and at            sized against ss -40 C with a margin of 2, and a  (plan:study:vddl_off) and the rows
+         sf -40 C a low latch node rises in about 33 ms and a             very weak NMOS on the other node. The locked row  lsup_off_default and lsup_off_default_cold on
+         disabled converter becomes enabled.                              lsup_off_default binds at 25 and 125 C, and       irv_lsup_1 (irv:spec:lsup_off_default).
+                                                                          lsup_off_default_cold prints -40 C.
+   C2    The budget counted the third corner only in            high      A budget per corner with two measured points, a   The stage times that .ci/run prints. The README
+         characterisation, and the study stage not at all.                study stage line, and an order of levers if the   gives each stage's time measured on 2 cores.
+                                                                          measured total passes 55 minutes.
+   C3    Only irv_lsup_1 had a sampled contention row, so       medium    Each latch gets a row like lsup_contention, 20    Not covered yet. Those rows are locked with their
+         irv_lsup_4 and the two converter paths of                        samples at all three corners and three            cells (plan:cell:irv_lsup_4,
+         irv_lsebufn_4 could meet the sizing rule at their                temperatures, locked with its cell.               plan:cell:irv_lsebufn_4).
+         nominal sample only.
    ====  =====================================================  ========  ================================================  ==================================================
 
 3. Findings while drawing the template
 ======================================
 
-The finding below came up while the first cells were drawn, and it changes the converter floorplan of the plan.
+The findings below came up while the cells and the up-converter candidates were drawn. They change the template of the plan, and each one is fixed in layout/template.tcl.
 
 .. table:: Template findings
 
@@ -86,7 +106,26 @@ The finding below came up while the first cells were drawn, and it changes the c
    T1    A converter whose island is 1.80 (or 1.87) from its    high      Every cell holds VDDH NWell within 0.62 of each   irv::check_island refuses an island closer than
          side edge has no VDDH NWell there below the strip.               side edge from y = 2.94 up. The island keeps      2.42 to a side edge, and irv::in_vddh_well
          irv_inv_1 placed against that edge has P+ Activ                  2.42 from the side edges, and P+ Activ beside it  refuses P+ Activ outside the edge columns, with
-         0.155 from the shared edge and only 0.155 inside its             must lie in an edge column.                       cases in tests/template.test. Not covered by a
-         own NWell, which breaks NW.c1 (0.62). Single-cell DRC                                                              drawn converter yet (plan:cell:irv_lsup_1).
-         cannot see it, since irv_tap flanks every cell there.
+         0.155 from the shared edge and only 0.155 inside its             must lie in an edge column.                       cases in tests/template.test. The abutment check
+         own NWell, which breaks NW.c1 (0.62). Single-cell DRC                                                              of the study stage places the four candidates
+         cannot see it, since irv_tap flanks every cell there.                                                              against irv_inv_1 in every flip.
+   T2    Two converters in flipped rows merge their VDDH        high      The strip runs from y = 5.20 and the island top   The abutment check of the study stage, which
+         strips (5.88 to 6.72) into an NWell 1.68 tall. The               is at 3.40 or below, so two strips merge to 3.04  failed NBL.b with the old strip.
+         kit's deck grows nBuLay only under NWell wider than              and the nBuLay forms one band along the rail.     tests/template.test holds the new limits.
+         2.99, so the nBuLay pieces of the wells beside a                 The band keeps 2.80 from the island (NBL.d
+         converter end within 1.5 of each other (NBL.b).                  2.20).
+   T3    A converter's VDDH NWell has no tie of its own and     high      irv::wells labels the VDDH NWell of an island     The lvs check of every candidate in the study
+         its PMOS bodies sit on two ports (VDDL and VDDH), so             cell as a piece of the VDDH port, which the       stage, and the routed check of the block once it
+         LVS left the well as an unnamed net and every                    taps of the row join.                             exists (plan:block:flow), which compares each
+         candidate failed.                                                                                                  transistor's body.
+   T4    irv_tap drew no pSD band, because a mask hint set      medium    layout/build.tcl keeps Magic's DRC on, and        The abutment check of the central and study
+         while Magic's DRC is off keeps only its first                    irv_tap draws its band with a hole around the     stages. The pSD band pieces have cases just past
+         rectangle. With taps one site apart in neighbouring              NWell tie, whole along the top edge.              pSD.a in tests/template.test.
+         rows, the pSD of the cells beside them met only at a
+         corner (pSD.a, pSD.b).
+   T5    The flow platform's make_tracks.tcl for ihp-sg13g2     medium    Tracks are made from the tech LEF alone           block/pin_access.tcl in CI. The block flow is not
+         gives Metal1 a 0.48 and Metal2 a 0.42 pitch, the                 (make_tracks with no arguments), which matches    built yet (plan:block:tracks).
+         reverse of the tech LEF and the kit's tracks.info. A             tracks.info.
+         block flow that sources it routes off the cells' pin
+         grid.
    ====  =====================================================  ========  ================================================  ==================================================

@@ -25,15 +25,22 @@ The numbers below are in micrometres, with the origin at the lower-left corner o
                                0.60 wide, full cell width
    Metal1 pin tracks           y = 0.42 k for k = 2 to 14               tracks 1 and 15 lie within 0.22 of a
                                                                         merged 0.60 rail (M1.e)
-   Metal2 tracks               x = 0.24 + 0.48 k                        one track through the middle of each site
-   signal pins                 Metal1 bar, 0.21 tall, on a pin track,   pin access from two Metal2 tracks
-                               taking Via1 with its 0.05 endcap on at
-                               least two Metal2 tracks
+   Metal2 tracks               x = 0.48 k, on the site edges            the kit's tech LEF (Metal2 OFFSET 0) and
+                                                                        track file, so kit rows and Irvane rows
+                                                                        route on one grid
+   signal pins                 Metal1, a 0.21 bar on a pin track and    pin access from two Metal2 tracks
+                               any straps of the same pin, taking Via1
+                               on at least two interior Metal2 tracks
+                               (0 < x < width)
    VDDL pin                    Metal2, 0.30 wide, centred on one        symmetric about y = 3.36, so a mid-row
-                               Metal2 track, y = 2.52 to 4.20           Metal3 stripe crosses it in either flip
+                               interior Metal2 track, y = 2.52 to 4.20  Metal3 stripe crosses it in either flip
    ==========================  =======================================  ==========================================
 
 The VDDL pin stands on its own Metal2 track and never on the shared rails. Metal1 that does not join a rail keeps 0.22 from it (y = 0.52 to 6.20), and Metal1 that joins one rail keeps that distance from the other.
+
+A Via1 lands on a pin where a Metal1 shape of the pin holds the 0.19 cut with 0.05 of Metal1 beyond it on two opposite sides and 0.01 on the other two. A horizontal bar must therefore span the track by 0.145 on each side, and a vertical strap 0.21 wide takes the via anywhere along a run of 0.29. The edge tracks (x = 0 and x = width) are never counted, because a via there needs Metal1 beyond the cell edge and the track is shared with the neighbour. irv::pin refuses a pin that lands on fewer than two interior tracks. A three-site cell has only the interior tracks x = 0.48 and 0.96, so each of its pins must reach both.
+
+Magic writes NOWIREEXTENSIONATPIN into every LEF. The keyword is obsolete since LEF 5.6 and OpenROAD warns about it, so irv::finish drops the line.
 
 3. Wells, implants and diffusion
 ================================
@@ -50,7 +57,8 @@ The bands below hold for every cell. The limits on diffusion come from the well 
    NWell edge column           VDDH NWell within 0.62 of each side      NW.c1 of a neighbour's P+ Activ, NW.a of
                                edge, from y = 2.94 up, in every cell    a one-site filler (section 6)
    pSD                         y = 2.94 to 6.72, flush with the side    merges across abutment (pSD.a, pSD.b)
-                               edges, one rectangle or none
+                               edges, with a hole 0.03 around any
+                               NWell tie, whole along the top edge
    ThickGateOx                 the whole cell box                       TGO.e and TGO.f hold at every junction
    N+ Activ, substrate ties    y = 0.31 to 2.32                         NW.d1 and NW.f1 (0.62) to the NWell band,
                                                                         and to an island across the VSS rail
@@ -62,7 +70,7 @@ The bands below hold for every cell. The limits on diffusion come from the well 
    Metal1, Metal2 to side      0.09 and 0.105 or more, rails aside      M1.b and M2.b across a junction
    ==========================  =======================================  ==========================================
 
-The pSD band is drawn as a Magic mask hint, and Magic keeps a single rectangle of a mask hint. A cell with an NWell tie under the band therefore draws no band at all, which is the case of irv_tap. ThickGateOx is drawn the same way, over the whole cell box, so that abutted cells merge.
+The pSD band is drawn as a Magic mask hint, one rectangle for each piece. irv::psd_band cuts a hole 0.03 larger than each NWell tie and refuses a piece narrower than 0.31 (pSD.a). irv_tap is the only cell with such a tie. Its band stays whole along the top edge, because the abutment check places taps one site apart in neighbouring rows, and a band cut through to the edge then met the band of the row above only at a corner (pSD.a and pSD.b). Magic 8.3 writes only the first rectangle of a mask hint that was set while its DRC was off, so layout/build.tcl keeps DRC on. ThickGateOx is drawn as a mask hint over the whole cell box, so that abutted cells merge.
 
 4. Ties and tap policy
 ======================
@@ -88,9 +96,13 @@ A tap at the right end is needed as well as the pitch. A row 57.6 wide with taps
 5. VDDL island and VDDH strip
 =============================
 
-A thick-oxide PMOS with its source at VDDL and its body at VDDH has a threshold of about 1.29 V, which is more than VDDL. The converters therefore hold their VDDL input-stage PMOS in a separate NWell tied to VDDL, drawn with irv::vddl_island before any device. The island lies between y = 0.31 and 4.08 and keeps 1.80 from every VDDH NWell (NW.b1). A VDDH strip from y = 5.88 to 6.72 runs across the whole converter over the island, so the row's well is never cut.
+A thick-oxide PMOS with its source at VDDL and its body at VDDH has a threshold of about 1.29 V, which is more than VDDL. The converters therefore hold their VDDL input-stage PMOS in a separate NWell tied to VDDL, drawn with irv::vddl_island before any device. The island lies between y = 0.31 and 3.40 and keeps 1.80 from every VDDH NWell (NW.b1). A VDDH strip from y = 5.20 to 6.72 runs across the whole converter over the island, so the row's well is never cut. P+ Activ and the island's own tie therefore lie between y = 0.93 and 2.78.
 
-The island also keeps 2.42 from each side edge of its cell. That is the 0.62 edge column of section 3 plus the 1.80 of NW.b1. P+ Activ and NWell ties outside the island must lie in an edge column with its 0.62 margin. These helpers are covered by unit tests only, because no cell with an island is drawn yet.
+The strip is 1.52 tall so that the strips of two flipped rows merge into an NWell 3.04 tall. The kit's DRC deck grows nBuLay under any NWell wider than 2.99 (NWell shrunk by 1.495 and grown by 0.495), so the nBuLay of two rows then forms one band along the shared VDDH rail. With the earlier strip from y = 5.88 (merged height 1.68), the nBuLay pieces of the wells beside a converter ended within 1.5 of each other, which broke NBL.b in the abutment check. The band lies 2.80 above the island top, more than NBL.d (2.20).
+
+The island also keeps 2.42 from each side edge of its cell. That is the 0.62 edge column of section 3 plus the 1.80 of NW.b1. P+ Activ and NWell ties outside the island must lie in an edge column with its 0.62 margin.
+
+A converter's VDDH NWell has no tie of its own, and its PMOS bodies sit on two ports (VDDL in the island, VDDH elsewhere). irv::wells therefore labels the VDDH NWell as a piece of the VDDH port, which the taps of the row join, so LVS can tell the two wells apart. irv::rails must be called before irv::wells.
 
 6. Cells drawn in this template
 ===============================
@@ -102,11 +114,16 @@ The cells below are drawn and checked by the whole run of ``signoff run signoff/
    ===========  =====  ===========  ===========================================================
    cell         sites  area (um2)   contents
    ===========  =====  ===========  ===========================================================
-   irv_inv_1    3      9.68         sg13_hv_nmos 0.90/0.45, sg13_hv_pmos 2.0/0.40
+   irv_inv_1    3      9.68         sg13_hv_nmos 0.90/0.45, sg13_hv_pmos 2.0/0.40, pins on both
+                                    interior tracks
    irv_tap      4      12.90        NWell tie and substrate tie, each with two contact columns
    irv_fill_1   1      3.23         rails, NWell and pSD bands
    ===========  =====  ===========  ===========================================================
 
-irv_inv_1 is sized for equal rise and fall at the typical corner. On its extracted netlist, driven by a 150 ps ramp into 20 fF, it falls in 110 ps and rises in 115 ps (``signoff sim signoff/irv.toml inv_balance``), and the project row inv_balance holds the slower over the faster to 1.3 at that corner.
+Both pins of irv_inv_1 must reach x = 0.48 and 0.96, and its output must join the two drains across the middle of the cell. The contacts therefore sit at the ends of the diffusions. The source contacts are at the outer ends (next to the rails), and the drain contacts are at the inner ends, so the Y strap runs only from y = 1.44 to 4.335. A lies above it, as a bar on Metal1 track 11 over the PMOS, fed from the poly contact in the middle of the cell. Y reaches x = 0.48 by a bar on track 5 over the NMOS.
+
+irv_inv_1 is sized for equal rise and fall at the typical corner. On its extracted netlist, driven by a 150 ps ramp into 20 fF, it falls in 111 ps and rises in 115 ps (``signoff sim signoff/irv.toml inv_balance -D set=central``, layout of commit 4b53061), and the project row inv_balance holds the slower over the faster to 1.3 at that corner.
+
+The four up-converter candidates of the study (irv_lsup_dcvs, irv_lsup_ccdcvs, irv_lsup_conv1 and irv_lsup_conv2) are drawn in this template as well, with a VDDL island each. They form the cell set signoff/set-study.toml, which CI checks with drc, abutment, lvs, pex, lef and original, and the study report gives their floorplans and areas.
 
 A one-site filler carries an NWell only 0.48 wide. It meets rule NW.a (0.62) because every neighbour brings an edge column of VDDH NWell at least 0.62 wide.
