@@ -477,7 +477,7 @@ proc source_commit {} {
     if {[catch {exec git -C $::root rev-parse --short=7 HEAD} commit]} {
         error "the commit of the sources cannot be read: $commit"
     }
-    if {[catch {exec git -C $::root status --porcelain -- xschem layout study} changes]} {
+    if {[catch {exec git -C $::root status --porcelain -- xschem layout study/size.tcl} changes]} {
         error "the state of the work tree cannot be read: $changes"
     }
     if {$changes ne ""} {
