@@ -12,7 +12,16 @@ The cells built so far are listed below. The row template that every cell follow
 | irv_tap    | ties     | 4     | 12.90      |
 | irv_fill_1 | filler   | 1     | 3.23       |
 
-The areas are those reported by `signoff run signoff/irv.toml`. The rest of the plan's twelve cells, the up-converter study, the Liberty views and the bus-port block are listed as open rows in signoff/pending.
+The four up-converter candidates of the study are drawn in the same template, each with a VDDL island, and take VDDL on a Metal2 pin. They are not library cells. The study (doc/lsup_study.rst) chooses one of them as irv_lsup_1.
+
+| cell            | function           | sites | area (um2) |
+|-----------------|--------------------|-------|------------|
+| irv_lsup_dcvs   | X = A, DCVS        | 19    | 61.29      |
+| irv_lsup_ccdcvs | X = A, CCDCVS      | 28    | 90.32      |
+| irv_lsup_conv1  | X = A, converter-1 | 19    | 61.29      |
+| irv_lsup_conv2  | X = A, converter-2 | 19    | 61.29      |
+
+The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the rest of the up-converter study, the Liberty views and the bus-port block are listed as open rows in signoff/pending.
 
 ## 2. Sources and views
 
@@ -25,6 +34,7 @@ Each view is built from a committed source into build/, which is never committed
 | LEF         | written by Magic with the GDS | build/lef          | lef/      |
 | site LEF    | layout/template.tcl          | build/lef           | lef/      |
 | Verilog     | verilog/CELL.v               |                     | yes       |
+| sizes       | study/size.tcl (ngspice)     | study/sizes.csv     | generated |
 
 After a layout change, `make lef` copies the rebuilt abstracts into lef/, because sign-off compares the committed LEF with the one just built.
 
@@ -35,11 +45,30 @@ Two commands are used:
     make          # builds every view, then runs signoff on the full cell set
     make test     # the tcltest suites, then the CI order below
 
-`make test` runs the unit tests, builds the views, runs `signoff run signoff/irv.toml -D set=central --only drawn,models`, then the whole `signoff run signoff/irv.toml`, and prints signoff/pending. It prints the time of each stage and fails when signoff fails. CI calls it through .ci/run, which installs the Debian packages it needs first.
+`make test` runs the stages below in order, each only if the ones before it passed, and then prints signoff/pending. It prints the time of each stage and fails when a stage fails. CI calls it through .ci/run, which installs the Debian packages it needs first.
+
+| stage      | command                                                                                    |
+|------------|--------------------------------------------------------------------------------------------|
+| unit       | `tclsh tests/all.tcl`                                                                      |
+| views      | `make views` (schematic netlists, GDS and LEF of every cell and candidate)                 |
+| pin_access | `make pin-access` (block/pin_access.tcl in OpenROAD on the kit's tracks)                   |
+| central    | `signoff run signoff/irv.toml -D set=central --only drawn,models`                          |
+| study      | `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original`       |
+| whole      | `signoff run signoff/irv.toml`                                                             |
+
+The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit @MEASURED@, so on 2 cores.
+
+@TIMES@
+
+The study has targets of its own, which take minutes of every core and do not run in CI:
+
+    make size              # sizes the candidates' latches (study/size.tcl), writes study/sizes.csv
+    make study-contention  # the same cases on the netlists of signoff extract, writes study/contention.csv
+    make study-tables      # writes doc/lsup_sizing.rst from both CSVs and lef/
 
 ## 4. Sign-off
 
-The project needs the command `signoff`, which is installed with the machine. It is configured by signoff/irv.toml, which includes the locked specification signoff/irv.limits.toml and one cell set (signoff/set-central.toml or signoff/set-full.toml, chosen with `-D set=central` or `-D set=full`). The last line of a run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the command `signoff`, which is installed with the machine. It is configured by signoff/irv.toml, which includes the locked specification signoff/irv.limits.toml and one cell set (signoff/set-central.toml, signoff/set-full.toml or signoff/set-study.toml, chosen with `-D set=central`, `-D set=full` or `-D set=study`). Each set writes its report under build/signoff/irv-SET. The last line of a run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## 5. Tools
 
