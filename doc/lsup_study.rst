@@ -88,6 +88,8 @@ The same cases are then run on the netlists that ``signoff extract`` writes for 
 
 .. include:: lsup_sizing.rst
 
+The delay of the search is checked at one point against a deck written apart from it (study/check/delay.sp), which drives A with a piecewise-linear source, steps at 5 ps and takes each crossing on its own. tests/check.test runs both on irv_lsup_dcvs at its sizes, sf, 25 C and seed 3, where the fall is about three times the rise, and requires them to agree within 10 percent. ``tclsh tests/check.test`` prints both pairs, and in the run that added the test the search gave 1.427 and 4.439 ns and the deck 1.428 and 4.438 ns. The same test fails when the two edges are exchanged or one of them is doubled.
+
 All four candidates meet the limit in every case on both netlists. The margins are uneven. The DCVS falls in the worst extracted sample only just inside 5 ns at sf and 25 C, because its pull-down was set to the narrowest width that met the limit on the schematic. The pull-down search is steep there. On the schematic, MN1 and MN2 at 1.70 took 5.12 ns, at 1.75 4.44 ns and at 1.90 3.15 ns (all sf, 25 C, seed 3, from the log of ``make size``). Converter-1 and converter-2 are limited by the rising edge at sf, and the CCDCVS, whose pull-downs are the narrowest of the four, by both edges at ss.
 
 The worst sample lies at 25 C in most rows, not at -40 C, so all three temperatures of the rule are needed.
