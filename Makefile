@@ -39,6 +39,8 @@ $(BUILD)/gds/%.gds: layout/%.tcl layout/template.tcl layout/build.tcl
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl \
 	    </dev/null >magic.log 2>&1 || { tail -5 magic.log; exit 1; }
 
+$(BUILD)/gds/irv_lsup_conv1.gds $(BUILD)/gds/irv_lsup_conv2.gds: layout/lsup_conv.tcl
+
 $(SITE): layout/site.tcl layout/template.tcl
 	tclsh layout/site.tcl $@
 

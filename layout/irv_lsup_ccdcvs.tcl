@@ -29,7 +29,8 @@ proc ccdcvs::pc {x y {endcaps y}} {
     }
 }
 
-# Contact column of NMOS diffusion from y0 to y1, skipped when too short.
+# Contact column of NMOS diffusion from y0 to y1, left out where the
+# diffusion is shorter than one contact.
 proc ccdcvs::ndc {x y0 y1} {
     if {$y1 - $y0 >= 0.16 - 1e-6} {
         irv::rect hvndc $x $y0 [at {$x + 0.16}] $y1
