@@ -99,6 +99,6 @@ The worst sample lies at 25 C in most rows, not at -40 C, so all three temperatu
 
 Every candidate is drawn in the Irvane row template (doc/template.rst), with its VDDL island between y = 0.31 and 3.40 and at least 2.42 from each side edge, and the VDDH strip from y = 5.20 across the cell. The island holds the VDDL PMOS of the input stage and the island's own tie, joined by one Metal1 strap that takes Via1 to the VDDL pin on Metal2 above the island. The NMOS sit in the band below y = 2.32, at least 0.62 from the island, and the VDDH PMOS in the well columns beside it.
 
-The three smaller candidates have the same width. irv_lsup_conv1 and irv_lsup_conv2 share one floorplan (layout/lsup_conv.tcl), which differs between them only in N1 and in the net of P1's gate. Their input PMOS P1 is a single finger with a horizontal gate, the stack of N2 and N5 lies left of the island, and the latch PMOS P2 and P3 take one 0.30 diffusion column with horizontal gates beside P4. irv_lsup_dcvs follows the same scheme with MNI left of the island. irv_lsup_ccdcvs is nine sites wider, because its island holds three PMOS (MI1P as two 0.50 fingers, MI2P and MI3P as 1.0 fingers sharing a VDDL column) and its latch NMOS form one chain of six gates.
+The three smaller candidates have the same width. irv_lsup_conv1 and irv_lsup_conv2 share one floorplan (layout/lsup_conv.tcl), which differs between them in the width of the pull-downs, in N1 and in the net of P1's gate. Their input PMOS P1 is a single finger with a horizontal gate, the stack of N2 and N5 lies left of the island, and the latch PMOS P2 and P3 take one 0.30 diffusion column with horizontal gates beside P4. irv_lsup_dcvs follows the same scheme with MNI left of the island. irv_lsup_ccdcvs is nine sites wider, because its island holds three PMOS (MI1P as two 0.50 fingers, MI2P and MI3P as 1.0 fingers sharing a VDDL column) and its latch NMOS form one chain of six gates.
 
 Both signal pins of every candidate reach at least two interior Metal2 tracks, and block/pin_access.tcl finds no miss for them in any orientation.
