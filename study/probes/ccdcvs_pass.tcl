@@ -3,10 +3,8 @@
 # ------------------------------------------------------------------------------
 # Schematic-level probe, no layout and no mismatch: tclsh study/probes/ccdcvs_pass.tcl
 
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
-set osdi   [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
-set folder [file join build probes ccdcvs_pass]
-file mkdir $folder
+source [file join [file dirname [info script]] probe.tcl]
+set folder [probe::folder ccdcvs_pass]
 
 proc deck {models corner pass pulldown} {
     return [string map [list @MODELS@ $models @CORNER@ $corner @PASS@ $pass @PULLDOWN@ $pulldown] {* CCDCVS pass-device probe
@@ -49,28 +47,11 @@ meas tran fall trig v(a) val=0.54 fall=1 targ v(x) val=1.8 fall=1
 }]
 }
 
-# One thread, so runs side by side stay repeatable.
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "osdi '$osdi'\nset num_threads=1"
-close $channel
-
 puts [format "%-7s %-8s %-11s %-10s %-10s" corner pass_um pulldown_um rise_ns fall_ns]
 foreach corner {mos_ss mos_sf} {
     foreach pass {0.3 0.6 1.0 4.0} {
         foreach pulldown {1.0 2.0 4.0} {
-            set path [file join $folder ${corner}_${pass}_$pulldown.sp]
-            set channel [open $path w]
-            puts $channel [deck $models $corner $pass $pulldown]
-            close $channel
-            catch {exec sh -c "cd [list $folder] && ngspice -b [file tail $path]" 2>@1} log
-            set result {}
-            foreach edge {rise fall} {
-                if {[regexp -line "^$edge\\s+=\\s+(\\S+)" $log -> seconds]} {
-                    lappend result [format %.2f [expr {$seconds * 1e9}]]
-                } else {
-                    lappend result "no switch"
-                }
-            }
+            set result [probe::delays $folder ${corner}_${pass}_$pulldown [deck $probe::models $corner $pass $pulldown]]
             puts [format "%-7s %-8s %-11s %-10s %-10s" [string range $corner 4 end] $pass $pulldown {*}$result]
         }
     }

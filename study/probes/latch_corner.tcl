@@ -3,10 +3,8 @@
 # ------------------------------------------------------------------------------
 # Schematic-level probe, no layout and no mismatch: tclsh study/probes/latch_corner.tcl
 
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOShv.lib]
-set osdi   [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
-set folder [file join build probes latch_corner]
-file mkdir $folder
+source [file join [file dirname [info script]] probe.tcl]
+set folder [probe::folder latch_corner]
 
 proc deck {models corner temp width} {
     return [string map [list @MODELS@ $models @CORNER@ $corner @TEMP@ $temp @WN@ $width] {* DCVS latch flip probe
@@ -41,27 +39,10 @@ meas tran fall trig v(a) val=0.54 fall=1 targ v(q) val=1.8 fall=1
 }]
 }
 
-# One thread, so runs side by side stay repeatable.
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "osdi '$osdi'\nset num_threads=1"
-close $channel
-
 puts [format "%-8s %-6s %-10s %-10s" corner wn_um rise_ns fall_ns]
 foreach width {2.2 2.6} {
     foreach corner {mos_ss mos_sf} {
-        set path [file join $folder ${corner}_$width.sp]
-        set channel [open $path w]
-        puts $channel [deck $models $corner -40 $width]
-        close $channel
-        catch {exec sh -c "cd [list $folder] && ngspice -b [file tail $path]" 2>@1} log
-        set result {}
-        foreach edge {rise fall} {
-            if {[regexp -line "^$edge\\s+=\\s+(\\S+)" $log -> seconds]} {
-                lappend result [format %.2f [expr {$seconds * 1e9}]]
-            } else {
-                lappend result "no switch"
-            }
-        }
+        set result [probe::delays $folder ${corner}_$width [deck $probe::models $corner -40 $width]]
         puts [format "%-8s %-6s %-10s %-10s" [string range $corner 4 end] $width {*}$result]
     }
 }

@@ -56,9 +56,19 @@ Two commands are used:
 | study      | `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original`       |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
-The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit @MEASURED@, so on 2 cores.
+The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 5907c7e with an empty HOME, so on 2 cores.
 
-@TIMES@
+| stage      | time (s) |
+|------------|----------|
+| unit       | 36.8     |
+| views      | 2.7      |
+| pin_access | 2.5      |
+| central    | 36.0     |
+| study      | 42.8     |
+| whole      | 34.3     |
+| sum        | 155.1    |
+
+Against the 60 minutes that CI may take, these stages use under 3 minutes. Characterisation, the block flow and the spec rows of the converters are not built yet, and the plan's estimate of their time stands until they are.
 
 The study has targets of its own, which take minutes of every core and do not run in CI:
 
