@@ -6,6 +6,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study pool.tcl]
 
 set usage {usage: tclsh study/size.tcl search|evaluate ?-jobs N? ?-netlists DIR? ?-csv PATH? ?-work DIR? ?-sizes PATH? ?-ngspice COMMAND? CELL ...}
 
@@ -233,83 +234,6 @@ proc format_delay {delay} {
 }
 
 # ------------------------------------------------------------------------------
-# Worker pool
-# ------------------------------------------------------------------------------
-
-proc start_case {} {
-    set job [lindex $::queue 0]
-    set ::queue [lrange $::queue 1 end]
-    set folder [dict get $job folder]
-    set here [pwd]
-    cd $folder
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set status [catch {open |[list {*}$::ngspice -b run.sp 2>@1] r} channel]
-    cd $here
-    if {$status} {
-        set ::failure "cannot start $::ngspice in $folder: $channel"
-        return
-    }
-    fconfigure $channel -blocking 0
-    set ::folder($channel) $folder
-    set ::output($channel) {}
-    incr ::running
-    fileevent $channel readable [list collect $channel]
-}
-
-proc collect {channel} {
-    append ::output($channel) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set folder $::folder($channel)
-    set status [catch {close $channel} message options]
-    write_text [file join $folder run.log] $::output($channel)
-    unset ::folder($channel) ::output($channel)
-    incr ::running -1
-
-    if {$status && $::failure eq ""} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set ::failure "ngspice exited with status [lindex $code 2] in $folder"
-        } else {
-            set ::failure "ngspice failed in $folder: $message"
-        }
-    }
-    if {!$status && $::failure eq ""} {
-        if {[catch {read_log [file join $folder run.log]} delays]} {
-            set ::failure $delays
-        } else {
-            dict set ::results $folder $delays
-        }
-    }
-    set ::finished 1
-}
-
-# After an error, the running cases finish and no new one starts.
-proc run_jobs {jobs} {
-    set ::queue $jobs
-    set ::running 0
-    set ::results {}
-    set ::failure ""
-    while {[llength $::queue] || $::running} {
-        while {$::failure eq "" && [llength $::queue] && $::running < $::options(jobs)} {
-            start_case
-        }
-        if {$::failure ne ""} {
-            set ::queue {}
-        }
-        if {$::running} {
-            vwait ::finished
-        }
-    }
-    if {$::failure ne ""} {
-        error $::failure
-    }
-    return $::results
-}
-
-# ------------------------------------------------------------------------------
 # Evaluation
 # ------------------------------------------------------------------------------
 
@@ -329,11 +253,11 @@ proc evaluate {cell folder netlist wn wp} {
                 file mkdir $case
                 write_text [file join $case .spiceinit] $spiceinit
                 write_text [file join $case run.sp] [deck $cell $netlist $corner $temp $seed $wn $wp]
-                lappend jobs [dict create folder $case]
+                lappend jobs [dict create folder $case reader read_log]
             }
         }
     }
-    set results [run_jobs $jobs]
+    set results [pool::run $jobs $::options(jobs) $::ngspice]
     incr ::cases_run [llength $jobs]
 
     set rows {}
@@ -477,7 +401,7 @@ proc source_commit {} {
     if {[catch {exec git -C $::root rev-parse --short=7 HEAD} commit]} {
         error "the commit of the sources cannot be read: $commit"
     }
-    if {[catch {exec git -C $::root status --porcelain -- xschem layout study/size.tcl} changes]} {
+    if {[catch {exec git -C $::root status --porcelain -- xschem layout study/size.tcl study/pool.tcl} changes]} {
         error "the state of the work tree cannot be read: $changes"
     }
     if {$changes ne ""} {
