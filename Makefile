@@ -2,7 +2,7 @@
 # Makefile             Irvane views, tests and sign-off
 # ------------------------------------------------------------------------------
 
-CELLS      := irv_inv_1 irv_tap irv_fill_1
+CELLS      := irv_inv_1 irv_tap irv_fill_1 irv_lsup_1
 CANDIDATES := irv_lsup_dcvs irv_lsup_ccdcvs irv_lsup_conv1 irv_lsup_conv2
 BUILD      := build
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlis
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef signoff pin-access size study-contention study-tables test unit pending clean
+.PHONY: all views lef signoff pin-access size study-contention study study-tables test unit decks pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -76,6 +76,11 @@ study-contention: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUIL
 	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
 	tclsh study/size.tcl evaluate -jobs $(JOBS) $(CANDIDATES)
 
+# Writes the study's figures to study/*.csv. Not run in CI either.
+study: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
+	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
+	tclsh study/sweep.tcl -jobs $(JOBS) $(CANDIDATES) sg13g2_LevelUp
+
 # Writes doc/lsup_sizing.rst from study/sizes.csv, study/contention.csv and lef/.
 study-tables:
 	tclsh study/tables.tcl
@@ -94,12 +99,19 @@ test:
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl pin_access $(MAKE) --no-print-directory pin-access || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl study signoff run $(CONFIG) -D set=study --only $(STUDY_CHECKS) || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl decks $(MAKE) --no-print-directory decks || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl whole signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
 unit:
 	tclsh tests/stage.tcl unit tclsh tests/all.tcl
+
+# The study's figures against the hand-written decks of study/check, on the
+# candidates as signoff extracts them.
+decks: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
+	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
+	tclsh tests/all.tcl tests/decks
 
 pending:
 	@echo "------------------------------------------------------------------------------"

@@ -18,6 +18,12 @@ proc probe::folder {name} {
     return $folder
 }
 
+proc probe::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Runs one deck and returns its rise and fall delays in ns, or "no switch".
 proc probe::delays {folder name text} {
     set path [file join $folder $name.sp]
