@@ -12,7 +12,7 @@ set jobs [expr {$argc ? [lindex $argv 0] : 2}]
 set folder [file normalize [probe::folder lsup_default]]
 
 # DCVS with the leaker MPL on Q and the long NMOS MNW on QB; either may be left out.
-proc netlist {wn parts} {
+proc netlist {wn parts {weak_l 3.0}} {
     set leaker [format %.1f [expr {ceil(2 * 1.27 * $wn * 10) / 10.0}]]
     set lines [list ".subckt irv_lsup_1 A X VDDL VDDH VSS" \
         "XMPI AN A VDDL VDDL sg13_hv_pmos w=1.0u l=0.40u" \
@@ -25,7 +25,7 @@ proc netlist {wn parts} {
         lappend lines "XMPL Q VDDH VDDH VDDH sg13_hv_pmos w=${leaker}u l=0.40u"
     }
     if {"weak" in $parts} {
-        lappend lines "XMNW QB Q VSS VSS sg13_hv_nmos w=0.30u l=3.0u"
+        lappend lines "XMNW QB Q VSS VSS sg13_hv_nmos w=0.30u l=${weak_l}u"
     }
     lappend lines "XMPO X QB VDDH VDDH sg13_hv_pmos w=2.0u l=0.40u" \
         "XMNO X QB VSS VSS sg13_hv_nmos w=0.9u l=0.45u" ".ends"
@@ -73,33 +73,34 @@ proc read_x {path} {
 }
 
 # ------------------------------------------------------------------------------
-# Contention worst case against the pull-down width
+# Contention worst case against the pull-down width and the length of MNW
 # ------------------------------------------------------------------------------
-set widths {1.75 2.0 2.25}
+set variants {{1.75 3.0} {2.0 3.0} {2.25 3.0} {2.25 0.45} {2.25 10.0}}
 set cases {}
-foreach wn $widths {
-    set path [file join $folder wn$wn.spice]
-    probe::write $path [netlist $wn {leaker weak}]
+foreach variant $variants {
+    lassign $variant wn weak_l
+    set path [file join $folder wn${wn}_l$weak_l.spice]
+    probe::write $path [netlist $wn {leaker weak} $weak_l]
     foreach corner {ss sf} {
         foreach temp {-40 25 125} {
             for {set seed 1} {$seed <= 20} {incr seed} {
-                set case [case_folder cross_${wn}_[case_name $corner $temp $seed]]
+                set case [case_folder cross_${wn}_${weak_l}_[case_name $corner $temp $seed]]
                 probe::write [file join $case run.sp] [deck irv_lsup_1 $path $corner $temp $seed $wn 0.30]
                 lappend cases [dict create folder $case reader read_log]
-                dict set where $case [list $wn $corner $temp $seed]
+                dict set where $case [list $wn $weak_l $corner]
             }
         }
     }
 }
 set results [pool::run $cases $jobs ngspice]
 
-puts [format "%-6s %-6s %-12s %-12s" wn_um corner "worst rise" "worst fall"]
-foreach wn $widths {
+puts [format "%-6s %-8s %-6s %-12s %-12s" wn_um mnw_l_um corner "worst rise" "worst fall"]
+foreach variant $variants {
+    lassign $variant wn weak_l
     foreach corner {ss sf} {
         set worst {rise 0 fall 0}
         dict for {case delays} $results {
-            lassign [dict get $where $case] case_wn case_corner
-            if {$case_wn ne $wn || $case_corner ne $corner} {
+            if {[dict get $where $case] ne [list $wn $weak_l $corner]} {
                 continue
             }
             foreach edge {rise fall} delay $delays {
@@ -108,7 +109,7 @@ foreach wn $widths {
                 }
             }
         }
-        puts [format "%-6s %-6s %-12s %-12s" $wn $corner [format_delay [dict get $worst rise]] [format_delay [dict get $worst fall]]]
+        puts [format "%-6s %-8s %-6s %-12s %-12s" $wn $weak_l $corner [format_delay [dict get $worst rise]] [format_delay [dict get $worst fall]]]
     }
 }
 
