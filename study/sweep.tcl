@@ -358,7 +358,9 @@ proc sweep::off_deck {cell conditions} {
         "* With VDDL at 0 V the latch is held or moved by femtoamp leakage, which" \
         "* ngspice's default gmin (1 pS on every node) would outweigh, so gmin is lowered." \
         "* Gear integration, since trapezoidal steps make the supply currents ring." \
-        ".option gmin=[dict get $conditions gmin] abstol=1e-15 method=gear" \
+        "* The currents at 1 us and 10 ms are picoamps on a drifting node, which the" \
+        "* default reltol leaves 10 to 20 percent high, so reltol is 1e-5." \
+        ".option gmin=[dict get $conditions gmin] abstol=1e-15 reltol=1e-5 method=gear" \
         "" \
         [dut $cell] \
         "vddh vddh 0 {vddh}" \
