@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlis
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef signoff pin-access size study-contention study study-tables test unit decks pending clean
+.PHONY: all views lef signoff pin-access size study-contention study study-tables study-plots test unit decks pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -81,9 +81,16 @@ study: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gd
 	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
 	tclsh study/sweep.tcl -jobs $(JOBS) $(CANDIDATES) sg13g2_LevelUp
 
-# Writes doc/lsup_sizing.rst from study/sizes.csv, study/contention.csv and lef/.
+# Writes doc/lsup_sizing.rst from study/sizes.csv, study/contention.csv and lef/,
+# and doc/lsup_sweep.rst from the CSVs of make study as well.
 study-tables:
 	tclsh study/tables.tcl
+	tclsh study/report.tcl
+
+# Writes doc/plots/*.svg from study/sweep.csv and study/transfer_curves.csv.
+# Not run in CI, which installs no gnuplot.
+study-plots:
+	tclsh study/plots.tcl
 
 # ------------------------------------------------------------------------------
 # Tests and the CI order
