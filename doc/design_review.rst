@@ -22,9 +22,10 @@ The findings below come from the review of the plan that preceded design work. E
          neighbour.                                                                                                         against every cell in every flip. Both pass for
                                                                                                                             irv_inv_1, irv_tap, irv_fill_1 and the four
                                                                                                                             candidates, whose islands hold hvnsd ties.
-   R3    A latch sized at ss and 125 C fails at 25 C and        high      Size at ss for -40, 25 and 125 C with 20          Not covered yet. The spec row lsup_contention
-         -40 C with VDDL at 1.08 V.                                       mismatch samples. The locked row lists both       in the whole run (plan:cell:irv_lsup_1).
-                                                                          corners and the three temperatures.
+   R3    A latch sized at ss and 125 C fails at 25 C and        high      Size at ss for -40, 25 and 125 C with 20          The spec row lsup_contention on irv_lsup_1 in
+         -40 C with VDDL at 1.08 V.                                       mismatch samples. The locked row lists both       the whole run (benches/lsup_cross.sp), 20
+                                                                          corners and the three temperatures.               samples at -40, 25 and 125 C at all three
+                                                                                                                            corners.
    R4    One Liberty file per corner holding all cells fails    high      One Liberty file per cell set and corner. The     The central stage of CI, which runs with
          the liberty check of the central set.                            central stage runs --only drawn,models.           -D set=central. It names
                                                                                                                             lib/irv_central_CORNER.lib, which
@@ -32,10 +33,14 @@ The findings below come from the review of the plan that preceded design work. E
    R5    The sign-off neither simulates three_state_disable     high      Hand-written decks for Z capacitance with the     Not covered yet (plan:bench:tristate_decks,
          tables nor compares a three-state capacitance.                   driver off and one disable arc per edge, with a   plan:fault:disable_tables_swapped).
                                                                           planted patch that swaps the disable tables.
-   R6    Rule-sized latches do not flip at VDDL 0.9 or 1.0 V,   medium    The lowest converting VDDL is a figure of its     Not covered yet (plan:study:lowest_vddl).
-         so a failed measure would stop the sweep.                        own, and "no switch" is a defined entry.
-   R7    With VDDL at 0 V a DCVS latch drifts and draws tens    medium    A VDDL-off bench for every candidate and the      Not covered yet (plan:study:vddl_off and the
-         of microamps from VDDH.                                          stretch row lsup_vddl_off.                        stretch row, which has no bench yet).
+   R6    Rule-sized latches do not flip at VDDL 0.9 or 1.0 V,   medium    The lowest converting VDDL is a figure of its     study/sweep.tcl (make study) bisects to 10 mV
+         so a failed measure would stop the sweep.                        own, and "no switch" is a defined entry.          in 7 steps and writes "no switch" below it;
+                                                                                                                            tests/sweep.test has a case below the
+                                                                                                                            converting VDDL.
+   R7    With VDDL at 0 V a DCVS latch drifts and draws tens    medium    A VDDL-off bench for every candidate and the      The VDDL-off table of doc/lsup_study.rst
+         of microamps from VDDH.                                          stretch row lsup_vddl_off.                        (study/vddl_off.csv) and the stretch row
+                                                                                                                            lsup_vddl_off on irv_lsup_1
+                                                                                                                            (benches/lsup_off.sp) in the whole run.
    R8    irv_inv_1 and irv_inv_4 in series give ack = oe_n.     medium    irv_inv_1 makes oe, irv_inv_4 drives TE_B with    Not covered yet (plan:block:logic_bench).
                                                                           !oe and irv_buf_2 drives ack from oe.
    ====  =====================================================  ========  ================================================  ==================================================
@@ -54,14 +59,14 @@ The cases below came from a second reading of the plan, from the first cells dra
          ns) took 6.34 and 8.59 ns at sf in a schematic                   skew_1p08V_3p6V_m40C (sf) is added to the         -40, 25 and 125 C over 20 samples (make size,
          probe (tclsh study/probes/latch_corner.tcl).                     specification, and lsup_contention binds at all   study/sizes.csv), and make study-contention runs
                                                                           three corners.                                    the same cases on the extracted candidates
-                                                                                                                            (doc/lsup_study.rst). The row lsup_contention at
-                                                                                                                            the skew corner is not covered yet: it waits for
-                                                                                                                            irv_lsup_1 (plan:cell:irv_lsup_1).
-   S2    With VDDL at 0 V the enables of both driver groups     high      Every enable is active low, and each enable path  Not covered yet. The row lsup_off_default on
-         are left to leakage or history, and drivers with                 gets a high default from a PMOS leaker (C1).      irv_lsup_1 (irv:spec:lsup_off_default), the row
-         opposite data can short VDDH to VSS through the bus.                                                               of the same kind on irv_lsebufn_4
-                                                                                                                            (plan:cell:irv_lsebufn_4) and the block's bus_off
-                                                                                                                            bench (plan:bench:bus_off).
+                                                                                                                            (doc/lsup_study.rst). The row lsup_contention
+                                                                                                                            binds irv_lsup_1 at the skew corner in the whole
+                                                                                                                            run.
+   S2    With VDDL at 0 V the enables of both driver groups     high      Every enable is active low, and each enable path  The row lsup_off_default on irv_lsup_1
+         are left to leakage or history, and drivers with                 gets a high default from a PMOS leaker (C1).      (benches/lsup_default.sp) in the whole run. Not
+         opposite data can short VDDH to VSS through the bus.                                                               covered yet: the row of the same kind on
+                                                                                                                            irv_lsebufn_4 (plan:cell:irv_lsebufn_4) and the
+                                                                                                                            block's bus_off bench (plan:bench:bus_off).
    S3    Taps only from the left end at a pitch of 30 leave     high      irv_tap at both ends of every row and at a pitch  Not covered yet. The routed check at every
          Activ near the right end of a 57.6 wide row about 26             of 30 or less between them.                       utilisation of the sweep (plan:block:taps,
          from a tie (LU.a and LU.b allow 20).                                                                               plan:block:sweep).
@@ -79,11 +84,12 @@ The cases below came from a second reading of the plan, from the first cells dra
          kit's tracks every signal pin of irv_inv_1 reached a             inside the cell, and the VDDL pin is centred on   the one-track case of tests/pin_access.test that
          single Metal2 track.                                             one of them.                                      must fail. irv::pin refuses a pin on fewer than
                                                                                                                             two interior tracks (tests/template.test).
-   C1    The VDDL-off state is set by leakage, which reverses   high      A PMOS leaker on the node that must end high,     Not covered yet. The study's VDDL-off table
-         between corners. At tt the last state is kept, and at            sized against ss -40 C with a margin of 2, and a  (plan:study:vddl_off) and the rows
-         sf -40 C a low latch node rises in about 33 ms and a             very weak NMOS on the other node. The locked row  lsup_off_default and lsup_off_default_cold on
-         disabled converter becomes enabled.                              lsup_off_default binds at 25 and 125 C, and       irv_lsup_1 (irv:spec:lsup_off_default).
-                                                                          lsup_off_default_cold prints -40 C.
+   C1    The VDDL-off state is set by leakage, which reverses   high      A PMOS leaker on the node that must end high,     The study's VDDL-off table (doc/lsup_study.rst),
+         between corners. At tt the last state is kept, and at            sized against ss -40 C with a margin of 2, and a  the rows lsup_off_default and
+         sf -40 C a low latch node rises in about 33 ms and a             very weak NMOS on the other node. The locked row  lsup_off_default_cold on irv_lsup_1 in the whole
+         disabled converter becomes enabled.                              lsup_off_default binds at 25 and 125 C, and       run, and the fault lsup_no_leaker, which must
+                                                                          lsup_off_default_cold prints -40 C.               fail lsup_off_default. irv_lsebufn_4 is not
+                                                                                                                            drawn yet.
    C2    The budget counted the third corner only in            high      A budget per corner with two measured points, a   The stage times that .ci/run prints. The README
          characterisation, and the study stage not at all.                study stage line, and an order of levers if the   gives each stage's time measured on 2 cores.
                                                                           measured total passes 55 minutes.
@@ -129,3 +135,30 @@ The findings below came up while the cells and the up-converter candidates were 
          block flow that sources it routes off the cells' pin
          grid.
    ====  =====================================================  ========  ================================================  ==================================================
+
+4. Findings of the up-converter study
+=====================================
+
+The findings below came from the study's sweep of the extracted candidates and from irv_lsup_1. Each is handled as stated.
+
+.. table:: Study findings
+
+   ====  =====================================================  ========  ================================================  ==================================================
+   id    failing case                                           severity  fix                                               covered by
+   ====  =====================================================  ========  ================================================  ==================================================
+   U1    The plan expects the last state to be kept at tt and   medium    irv_lsup_1's weak NMOS MNW holds that node low    The VDDL-off table of doc/lsup_study.rst and the
+         at ss 125 C with VDDL off. With A high before VDDL               once MPL has set Q high, so its VDDH current      stretch row lsup_vddl_off on irv_lsup_1 in the
+         falls, the DCVS, both converters of Mahendranath and             with VDDL off stays under 1 uA. The plan's        whole run.
+         Srinivasulu and the kit's LevelUp let their low                  sentence on kept states holds for A low only.
+         latch node rise into the output inverter's threshold
+         within 1 s, drawing 11 to 97 uA from VDDH at tt, ss
+         125 C and sf -40 C.
+   U2    The VDDL-off default slows the falling edge. With      high      The pull-downs of irv_lsup_1 are 2.25, sized by   The spec row lsup_contention on irv_lsup_1 and the
+         MPL and MNW added, the winner's 1.75 pull-downs no               the rule with the default in place, and MNW is    probe study/probes/lsup_default.tcl.
+         longer flip at ss and sf, and 2.0 fails at sf.                   0.30/3.0.
+   U3    The lowest converting VDDL of the sweep (about 0.9 V)  low       The report states that a candidate converts when  The lowest-VDDL table of doc/lsup_study.rst
+         is set by the 60 ns half period of its pulse, not by             X follows both edges within the half period, and  beside the DC thresholds.
+         DC conversion: the DCVS delays grow steeply below                gives the DC thresholds apart.
+         1.0 V, while the DC transfer still switches at 0.9 V.
+   ====  =====================================================  ========  ================================================  ==================================================
+

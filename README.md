@@ -1,18 +1,21 @@
 # Irvane
 
-Irvane is a library of 3.3 V row cells for the IHP SG13G2 process. It lets 1.2 V core logic drive shared 3.3 V on-chip lines. Every transistor is a thick-oxide device (sg13_hv_nmos, sg13_hv_pmos), and the cells sit in rows of their own, fed by VDDH and VSS on Metal1 rails. The level converters will also take the 1.2 V supply VDDL on a Metal2 pin.
+Irvane is a library of 3.3 V row cells for the IHP SG13G2 process. It lets 1.2 V core logic drive shared 3.3 V on-chip lines. Every transistor is a thick-oxide device (sg13_hv_nmos, sg13_hv_pmos), and the cells sit in rows of their own, fed by VDDH and VSS on Metal1 rails. The level converters also take the 1.2 V supply VDDL on a Metal2 pin.
 
 ## 1. Cells
 
 The cells built so far are listed below. The row template that every cell follows is described in doc/template.rst.
 
-| cell       | function | sites | area (um2) |
-|------------|----------|-------|------------|
-| irv_inv_1  | Y = !A   | 3     | 9.68       |
-| irv_tap    | ties     | 4     | 12.90      |
-| irv_fill_1 | filler   | 1     | 3.23       |
+| cell       | function                  | sites | area (um2) |
+|------------|---------------------------|-------|------------|
+| irv_lsup_1 | X = A, VDDL to VDDH       | 25    | 80.64      |
+| irv_inv_1  | Y = !A                    | 3     | 9.68       |
+| irv_tap    | ties                      | 4     | 12.90      |
+| irv_fill_1 | filler                    | 1     | 3.23       |
 
-The four up-converter candidates of the study are drawn in the same template, each with a VDDL island, and take VDDL on a Metal2 pin. They are not library cells. The study (doc/lsup_study.rst) chooses one of them as irv_lsup_1.
+irv_lsup_1 is the DCVS up-converter chosen by the study (doc/lsup_study.rst). A is driven between 0 and VDDL, and with VDDL at 0 V its output settles high, so every active-low enable behind it is off.
+
+The four up-converter candidates of the study are drawn in the same template, each with a VDDL island, and take VDDL on a Metal2 pin. They are not library cells.
 
 | cell            | function           | sites | area (um2) |
 |-----------------|--------------------|-------|------------|
@@ -21,7 +24,7 @@ The four up-converter candidates of the study are drawn in the same template, ea
 | irv_lsup_conv1  | X = A, converter-1 | 19    | 61.29      |
 | irv_lsup_conv2  | X = A, converter-2 | 19    | 61.29      |
 
-The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the rest of the up-converter study, the Liberty views and the bus-port block are listed as open rows in signoff/pending.
+The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the Liberty views and the bus-port block are listed as open rows in signoff/pending.
 
 ## 2. Sources and views
 
@@ -35,6 +38,7 @@ Each view is built from a committed source into build/, which is never committed
 | site LEF    | layout/template.tcl          | build/lef           | lef/      |
 | Verilog     | verilog/CELL.v               |                     | yes       |
 | sizes       | study/size.tcl (ngspice)     | study/sizes.csv     | generated |
+| study       | study/sweep.tcl (ngspice)    | study/*.csv         | generated |
 
 After a layout change, `make lef` copies the rebuilt abstracts into lef/, because sign-off compares the committed LEF with the one just built.
 
@@ -54,6 +58,7 @@ Two commands are used:
 | pin_access | `make pin-access` (block/pin_access.tcl in OpenROAD on the kit's tracks)                   |
 | central    | `signoff run signoff/irv.toml -D set=central --only drawn,models`                          |
 | study      | `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original`       |
+| decks      | `make decks` (signoff extract of the candidates, then `tclsh tests/all.tcl tests/decks`)   |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
 The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 5907c7e with an empty HOME, so on 2 cores.
@@ -74,7 +79,9 @@ The study has targets of its own, which take minutes of every core and do not ru
 
     make size              # sizes the candidates' latches (study/size.tcl), writes study/sizes.csv
     make study-contention  # the same cases on the netlists of signoff extract, writes study/contention.csv
-    make study-tables      # writes doc/lsup_sizing.rst from both CSVs and lef/
+    make study             # the sweep of doc/lsup_study.rst section 6 on the extracted candidates and the kit's LevelUp
+    make study-tables      # writes doc/lsup_sizing.rst and doc/lsup_sweep.rst from the CSVs and lef/
+    make study-plots       # writes the SVG plots under doc/plots with gnuplot
 
 ## 4. Sign-off
 
@@ -82,4 +89,4 @@ The project needs the command `signoff`, which is installed with the machine. It
 
 ## 5. Tools
 
-The flow uses Magic, xschem, ngspice, Netgen, KLayout, Icarus Verilog and OpenROAD as installed on the machine, with the IHP SG13G2 PDK under $PDK_ROOT. The Debian packages make, tcl8.6, patch and rsync are installed by .ci/run where they are missing. Every package that the plan names is served.
+The flow uses Magic, xschem, ngspice, Netgen, KLayout, Icarus Verilog and OpenROAD as installed on the machine, with the IHP SG13G2 PDK under $PDK_ROOT. The Debian packages make, tcl8.6, patch and rsync are installed by .ci/run where they are missing. `make study-plots` also needs gnuplot (Debian package gnuplot-nox), which CI does not use. Every package that the plan names is served.
