@@ -216,7 +216,7 @@ irv_lsup_1 is 25 sites wide, 12.00 by 6.72, or 80.64 um\ :sup:`2`, within the go
 8.4 Specification rows
 ----------------------
 
-The rows of the specification on irv_lsup_1 are met on the extracted netlist at every corner. The benches are benches/lsup_static.sp, lsup_cross.sp, lsup_off.sp and lsup_default.sp. The figures below are from ``signoff run signoff/irv.toml -D set=full --only spec,goals`` at commit e53ed22.
+The rows of the specification on irv_lsup_1 are met on the extracted netlist at every corner. The benches are benches/lsup_static.sp, lsup_cross.sp, lsup_off.sp and lsup_default.sp. The figures below are from the whole run of CI (``signoff run signoff/irv.toml``) on a clean clone of commit 128c14f, read from its spec table and bench logs.
 
 .. table:: irv_lsup_1 against the specification (extracted)
 

@@ -61,19 +61,20 @@ Two commands are used:
 | decks      | `make decks` (signoff extract of the candidates, then `tclsh tests/all.tcl tests/decks`)   |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
-The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 5907c7e with an empty HOME, so on 2 cores.
+The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 128c14f with an empty HOME, so on 2 cores. The whole run holds the spec rows of irv_lsup_1 (180 sampled contention runs among them) and its two planted faults.
 
 | stage      | time (s) |
 |------------|----------|
-| unit       | 36.8     |
-| views      | 2.7      |
-| pin_access | 2.5      |
-| central    | 36.0     |
-| study      | 42.8     |
-| whole      | 34.3     |
-| sum        | 155.1    |
+| unit       | 30.2     |
+| views      | 1.7      |
+| pin_access | 1.5      |
+| central    | 22.9     |
+| study      | 29.6     |
+| decks      | 15.0     |
+| whole      | 100.5    |
+| sum        | 201.4    |
 
-Against the 60 minutes that CI may take, these stages use under 3 minutes. Characterisation, the block flow and the spec rows of the converters are not built yet, and the plan's estimate of their time stands until they are.
+Against the 60 minutes that CI may take, these stages use under 4 minutes. Characterisation and the block flow are not built yet, and the plan's estimate of their time stands until they are.
 
 The study has targets of its own, which take minutes of every core and do not run in CI:
 
