@@ -242,4 +242,4 @@ Two faults are planted in copies of the project by the whole sign-off run. tests
 9. Independent checks
 =====================
 
-Every kind of figure of section 6 is measured at one point by a deck of its own under study/check, written apart from study/sweep.tcl. Each deck uses .meas statements and fixed sources, and prints its figures by name. The decks test (tests/decks/decks.test, CI stage decks) runs each deck and the sweep code at the same point on the extracted candidates and requires every figure to agree within 10 percent. Each point is chosen where the two figures of a pair (the rising and falling edges, the two input states or the two supplies) differ by more than 30 percent, and the test shows that the sweep's pair given in the wrong order disagrees.
+Every kind of figure of section 6 is measured at one point by a deck of its own under study/check, written apart from study/sweep.tcl. Each deck uses .meas statements and fixed sources, and prints its figures by name. The decks test (tests/decks/decks.test, CI stage decks) runs each deck and the sweep code at the same point on the extracted candidates and requires every figure to agree within 10 percent. Each point is chosen where the two figures of a pair (the rising and falling edges, the two input states or the two supplies) differ by more than 30 percent, and the test shows that the sweep's pair given in the wrong order disagrees. The lowest converting VDDL is checked by study/check/converts.sp, which must find irv_lsup_dcvs converting at the sweep's lowest VDDL at the typical corner and not converting 10 mV below it.

@@ -112,6 +112,62 @@ proc vddl_off_figures {} {
     return $figures
 }
 
+# converts.sp at one VDDL, with the point written beside it
+proc converts_at {vddl} {
+    set netlist [file join $::extracted irv_lsup_dcvs.spice]
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set folder [run_folder converts_$vddl]
+    file copy -force $netlist [file join $folder dut.spice]
+    file copy -force [file join $::root study check converts.sp] $folder
+    write_file [file join $folder vddl.spice] ".param vlow=$vddl\n"
+    exec sh -c "cd [list $folder] && ngspice -b converts.sp > run.log 2>&1"
+    set figures [check::read_log [file join $folder run.log] {converts x_high x_low}]
+    puts "converts.sp at $vddl V: $figures"
+    return $figures
+}
+
+# Lowest converting VDDL of a cell and corner in study/lowest.csv
+proc lowest_vddl {path cell corner} {
+    if {![file isfile $path]} {
+        error "no $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    set header {}
+    foreach line $lines {
+        if {$line eq "" || [string match #* $line]} {
+            continue
+        }
+        set fields [split $line ,]
+        if {![llength $header]} {
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "unreadable line '$line' in $path"
+        }
+        set row {}
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        if {[dict get $row cell] eq $cell && [dict get $row corner] eq $corner} {
+            lappend found [dict get $row lowest_vddl_v]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell at $corner has [llength $found] rows in $path"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value]} {
+        error "$cell at $corner reads '$value' in $path"
+    }
+    return $value
+}
+
 # ------------------------------------------------------------------------------
 # Sweep runs at the decks' points
 # ------------------------------------------------------------------------------
@@ -382,6 +438,35 @@ test decks-7.2 {VDDL off: the sweep's input states swapped disagree} -body {
 test decks-7.3 {VDDL off: a VDDH current with A high twice too large disagrees} -body {
     check::disagree {*}[paired vddl_off [doubled $sweep(vddl_off) high_iddh_10ms_ua] $deck(vddl_off)]
 } -result high_iddh_10ms_ua
+
+# ------------------------------------------------------------------------------
+# Lowest converting VDDL against converts.sp
+# ------------------------------------------------------------------------------
+# The bisection's result must convert and 10 mV below it must not, so a last
+# step taken the wrong way or a swapped sense fails here.
+
+set lowest [lowest_vddl [file join $root study lowest.csv] irv_lsup_dcvs tt]
+
+test decks-8.1 {the sweep's lowest VDDL converts in converts.sp} -body {
+    expr {[dict get [converts_at $lowest] converts] == 1}
+} -result 1
+
+test decks-8.2 {10 mV below the sweep's lowest VDDL does not convert} -body {
+    expr {[dict get [converts_at [format %.2f [expr {$lowest - 0.01}]]] converts] == 0}
+} -result 1
+
+test decks-8.3 {a missing lowest VDDL table fails} -body {
+    lowest_vddl [file join $scratch none.csv] irv_lsup_dcvs tt
+} -returnCodes error -match glob -result {no *none.csv}
+
+test decks-8.4 {a lowest VDDL that is no number fails} -body {
+    write_file [file join $scratch lowest.csv] "cell,corner,lowest_vddl_v\nirv_lsup_dcvs,tt,no switch\n"
+    lowest_vddl [file join $scratch lowest.csv] irv_lsup_dcvs tt
+} -returnCodes error -match glob -result {irv_lsup_dcvs at tt reads 'no switch' in *lowest.csv}
+
+test decks-8.5 {a cell with no row fails} -body {
+    lowest_vddl [file join $scratch lowest.csv] irv_lsup_dcvs ss
+} -returnCodes error -match glob -result {irv_lsup_dcvs at ss has 0 rows in *}
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
