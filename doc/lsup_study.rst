@@ -211,7 +211,7 @@ Without MPL, X stays low at ss and 25 C, which the planted fault lsup_no_leaker 
 8.3 Layout
 ----------
 
-irv_lsup_1 is 25 sites wide, 12.00 by 6.72, or 80.64 um\ :sup:`2`, within the goal of 95 um\ :sup:`2` (the kit's sg13g2_LevelUp occupies about 4.75 by 20.0 inside its I/O cells). The output inverter and the latch PMOS lie on the left, with MNW in a row of its own under MNO. The VDDL island follows, with MPI, its tie and the via to the VDDL pin on the Metal2 track at x = 5.28. The NMOS chain (MNI, MN1, MN2) lies on the right under the three fingers of MPL. MNW is 3.68 long with its contacts, and together with the island's clearance of 2.42 it fixes the island's place, so a 24-site cell leaves the PMOS 0.30 short. A reaches three interior Metal2 tracks and X four. A was cut from five tracks to three because the longer bar doubled its coupling to QB.
+irv_lsup_1 is 25 sites wide, 12.00 by 6.72, or 80.64 um\ :sup:`2`, within the goal of 95 um\ :sup:`2` (the kit's sg13g2_LevelUp occupies about 4.75 by 20.0 inside its I/O cells). The output inverter and the latch PMOS lie on the left, with MNW in a row of its own under MNO. The VDDL island follows, with MPI, its tie and the via to the VDDL pin on the Metal2 track at x = 5.28. The NMOS chain (MNI, MN1, MN2) lies on the right under the three fingers of MPL. MNW is 3.68 long with its contacts, and together with the island's clearance of 2.42 it fixes the island's place, so a 24-site cell leaves the PMOS 0.30 short. A reaches three interior Metal2 tracks and X four.
 
 8.4 Specification rows
 ----------------------
