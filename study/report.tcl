@@ -261,12 +261,13 @@ proc report::choice_figures {sweep static cell} {
     variable load
     set figures [dict create cell $cell]
 
-    # The greater total of the two corners in each state
+    # The greater total of the two corners in each state, in magnitudes, so a
+    # supply that takes current back cannot lower the total
     foreach state {low high} {
         set worst {}
         foreach {corner temp} $corners {
             set row [pick $static cell $cell corner $corner temp_c $temp vddl_v $vddl vddh_v $vddh state $state]
-            set sum [expr {[dict get $row iddh_na] + [dict get $row iddl_na]}]
+            set sum [expr {abs([dict get $row iddh_na]) + abs([dict get $row iddl_na])}]
             if {$worst eq "" || $sum > $worst} {
                 set worst $sum
             }

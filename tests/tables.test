@@ -280,6 +280,11 @@ test report-3.2 {same choice input with the corners listed the other way round} 
     inputs_of $pair static [file join $scratch static-swapped.csv]
 } -result {{irv_lsup_dcvs pass 1 0.8 443.1 1120.5 194.3 61.29} {irv_lsup_conv1 pass 1.5 2 615.5 1101.2 207.8 61.29}}
 
+test report-3.6 {a supply that takes current back adds its magnitude to the total} -body {
+    set static [report_variant static irv_lsup_dcvs,ss,125,1.2,3.3,high,0.6,0.2 irv_lsup_dcvs,ss,125,1.2,3.3,high,0.6,-0.9]
+    lindex [inputs_of $pair static $static] 0 3
+} -result 1.5
+
 test report-3.3 {every candidate with product and verdict, the reference marked} -body {
     set text [render_report]
     lmap cell [concat $pair sg13g2_LevelUp] {lindex [table_lines $text Choice $cell] 0}
