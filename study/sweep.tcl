@@ -872,6 +872,17 @@ proc sweep::transient_points {} {
     return $points
 }
 
+# The columns of a CSV row that a case's conditions give, with the named extras
+proc sweep::case_row {case args} {
+    set conditions [dict get $case conditions]
+    set row [dict create cell [dict get $case cell] corner [dict get $conditions corner] \
+        temp_c [dict get $conditions temp] vddl_v [dict get $conditions vddl] vddh_v [dict get $conditions vddh]]
+    foreach name $args {
+        dict set row $name [dict get $conditions $name]
+    }
+    return $row
+}
+
 proc sweep::run_transient {} {
     variable options
     set cases {}
@@ -886,11 +897,7 @@ proc sweep::run_transient {} {
     }
     set rows {}
     foreach case $cases figures [run_cases transient $cases] {
-        set conditions [dict get $case conditions]
-        set row [dict create cell [dict get $case cell] corner [dict get $conditions corner] \
-            temp_c [dict get $conditions temp] vddl_v [dict get $conditions vddl] \
-            vddh_v [dict get $conditions vddh] load_ff [dict get $conditions load_ff]]
-        lappend rows [dict merge $row $figures]
+        lappend rows [dict merge [case_row $case load_ff] $figures]
     }
     check_lowest $rows
     set notes [list "Energies are drawn from each supply per edge, load included. The cell's own energy\
@@ -936,10 +943,7 @@ proc sweep::run_static {} {
     }
     set rows {}
     foreach case $cases figures [run_cases static $cases] {
-        set conditions [dict get $case conditions]
-        lappend rows [dict merge [dict create cell [dict get $case cell] corner [dict get $conditions corner] \
-            temp_c [dict get $conditions temp] vddl_v [dict get $conditions vddl] \
-            vddh_v [dict get $conditions vddh] state [dict get $conditions state]] $figures]
+        lappend rows [dict merge [case_row $case state] $figures]
     }
     write_csv static.csv {} [concat {cell corner temp_c vddl_v vddh_v state} $::sweep::static_figures] $rows
     return $rows
@@ -959,9 +963,7 @@ proc sweep::run_transfer {} {
     set rows {}
     set curves {}
     foreach case $cases figures [run_cases transfer $cases] {
-        set conditions [dict get $case conditions]
-        set row [dict create cell [dict get $case cell] corner [dict get $conditions corner] \
-            temp_c [dict get $conditions temp] vddl_v [dict get $conditions vddl] vddh_v [dict get $conditions vddh]]
+        set row [case_row $case]
         lappend rows [dict merge $row [dict filter $figures key threshold_*]]
 
         # Both directions share their A points
@@ -1010,10 +1012,7 @@ proc sweep::run_off {} {
 
     set rows {}
     foreach case $cases figures [run_cases vddl_off $cases] {
-        set conditions [dict get $case conditions]
-        lappend rows [dict merge [dict create cell [dict get $case cell] corner [dict get $conditions corner] \
-            temp_c [dict get $conditions temp] vddh_v [dict get $conditions vddh] vddl_v [dict get $conditions vddl] \
-            state [dict get $conditions state] gmin [dict get $conditions gmin]] $figures]
+        lappend rows [dict merge [case_row $case state gmin] $figures]
     }
 
     set check [lindex $rows end]
