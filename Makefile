@@ -2,7 +2,7 @@
 # Makefile             Irvane views, tests and sign-off
 # ------------------------------------------------------------------------------
 
-CELLS      := irv_inv_1 irv_tap irv_fill_1 irv_lsup_1
+CELLS      := irv_inv_1 irv_tap irv_fill_1 irv_lsup_1 irv_ebufn_2
 CANDIDATES := irv_lsup_dcvs irv_lsup_ccdcvs irv_lsup_conv1 irv_lsup_conv2
 BUILD      := build
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlis
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef signoff pin-access size study-contention study study-tables study-plots test unit decks pending clean
+.PHONY: all views lef char lib lib-rewrite signoff pin-access size study-contention study study-tables study-plots test unit decks pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -47,6 +47,30 @@ $(SITE): layout/site.tcl layout/template.tcl
 # Copies the built abstracts over the committed ones, after a layout change.
 lef: views
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(CANDIDATES:%=$(BUILD)/lef/%.lef) $(SITE) lef/
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+
+TYPICAL_LIB := irv_typ_1p2V_3p3V_25C.lib
+
+# Liberty for every set and corner, and the Verilog models, under build/.
+# The characteriser reads the very netlists that signoff extract writes.
+char: $(CELLS:%=$(BUILD)/netlist/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds)
+	signoff extract $(CONFIG) -D set=full $(CELLS)
+	tclsh char/char.tcl -jobs $(JOBS) -out $(BUILD)/lib $(CELLS)
+	tclsh char/verilog.tcl $(BUILD)/lib/$(TYPICAL_LIB) $(BUILD)/verilog
+
+# Copies the built Liberty and Verilog over the committed ones.
+lib: char
+	cp $(BUILD)/lib/irv_*.lib lib/
+	cp $(BUILD)/verilog/irv_*.v verilog/
+
+# Writes the committed Liberty and Verilog again from the last run's figures,
+# with no simulation. The fault patches of the writer build with it.
+lib-rewrite:
+	tclsh char/char.tcl -out lib -rewrite 1
+	tclsh char/verilog.tcl lib/$(TYPICAL_LIB) verilog
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -104,6 +128,7 @@ test:
 	$(MAKE) --no-print-directory unit || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl pin_access $(MAKE) --no-print-directory pin-access || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl char $(MAKE) --no-print-directory char || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl study signoff run $(CONFIG) -D set=study --only $(STUDY_CHECKS) || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl decks $(MAKE) --no-print-directory decks || status=$$?; \
@@ -114,10 +139,13 @@ test:
 unit:
 	tclsh tests/stage.tcl unit tclsh tests/all.tcl
 
-# The study's figures against the hand-written decks of study/check, on the
-# candidates as signoff extracts them.
-decks: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
+# The study's figures against the hand-written decks of study/check, and the
+# Liberty's tri-state and energy figures against those of char/check, on the
+# netlists that signoff extract writes.
+decks: $(CANDIDATES:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/gds/%.gds) \
+       $(CELLS:%=$(BUILD)/netlist/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds)
 	signoff extract $(CONFIG) -D set=study $(CANDIDATES)
+	signoff extract $(CONFIG) -D set=full $(CELLS)
 	tclsh tests/all.tcl tests/decks
 
 pending:

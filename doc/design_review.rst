@@ -27,12 +27,14 @@ The findings below come from the review of the plan that preceded design work. E
                                                                           corners and the three temperatures.               samples at -40, 25 and 125 C at all three
                                                                                                                             corners.
    R4    One Liberty file per corner holding all cells fails    high      One Liberty file per cell set and corner. The     The central stage of CI, which runs with
-         the liberty check of the central set.                            central stage runs --only drawn,models.           -D set=central. It names
-                                                                                                                            lib/irv_central_CORNER.lib, which
-                                                                                                                            does not exist yet (plan:view:liberty).
-   R5    The sign-off neither simulates three_state_disable     high      Hand-written decks for Z capacitance with the     Not covered yet (plan:bench:tristate_decks,
-         tables nor compares a three-state capacitance.                   driver off and one disable arc per edge, with a   plan:fault:disable_tables_swapped).
-                                                                          planted patch that swaps the disable tables.
+         the liberty check of the central set.                            central stage runs --only drawn,models.           -D set=central and reads
+                                                                                                                            lib/irv_central_CORNER.lib. char/char.tcl
+                                                                                                                            writes it from the same runs as
+                                                                                                                            lib/irv_CORNER.lib.
+   R5    The sign-off neither simulates three_state_disable     high      Hand-written decks for Z capacitance with the     tests/decks/tristate.test in the CI decks stage
+         tables nor compares a three-state capacitance.                   driver off and one disable arc per edge, with a   (char/check decks against the typical Liberty,
+                                                                          planted patch that swaps the disable tables.      within 10 percent) and the fault
+                                                                                                                            disable_tables_swapped of the whole run.
    R6    Rule-sized latches do not flip at VDDL 0.9 or 1.0 V,   medium    The lowest converting VDDL is a figure of its     study/sweep.tcl (make study) bisects to 10 mV
          so a failed measure would stop the sweep.                        own, and "no switch" is a defined entry.          in 7 steps and writes "no switch" below it;
                                                                                                                             tests/sweep.test has a case below the

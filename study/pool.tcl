@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pool.tcl             Worker pool for the study's ngspice runs
+# pool.tcl             Worker pool for ngspice runs
 # ------------------------------------------------------------------------------
 
 namespace eval pool {
@@ -13,6 +13,13 @@ namespace eval pool {
     variable folders
     variable outputs
     variable readers
+}
+
+proc pool::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc pool::write_text {path text} {

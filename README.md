@@ -10,6 +10,7 @@ The cells built so far are listed below. The row template that every cell follow
 |------------|---------------------------|-------|------------|
 | irv_lsup_1 | X = A, VDDL to VDDH       | 25    | 80.64      |
 | irv_inv_1  | Y = !A                    | 3     | 9.68       |
+| irv_ebufn_2 | Z = A when TE_B = 0, else high impedance | 13 | 41.93 |
 | irv_tap    | ties                      | 4     | 12.90      |
 | irv_fill_1 | filler                    | 1     | 3.23       |
 
@@ -24,7 +25,9 @@ The four up-converter candidates of the study are drawn in the same template, ea
 | irv_lsup_conv1  | X = A, converter-1 | 19    | 61.29      |
 | irv_lsup_conv2  | X = A, converter-2 | 19    | 61.29      |
 
-The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the Liberty views and the bus-port block are listed as open rows in signoff/pending.
+The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the datasheets and the bus-port block are listed as open rows in signoff/pending.
+
+irv_ebufn_2 drives Z from a NAND2 and a NOR2 onto a 4.0/0.40 PMOS and a 1.8/0.45 NMOS, so both output devices are off whenever TE_B is high.
 
 ## 2. Sources and views
 
@@ -36,11 +39,12 @@ Each view is built from a committed source into build/, which is never committed
 | layout      | layout/CELL.tcl (Magic)      | build/gds           | script    |
 | LEF         | written by Magic with the GDS | build/lef          | lef/      |
 | site LEF    | layout/template.tcl          | build/lef           | lef/      |
-| Verilog     | verilog/CELL.v               |                     | yes       |
+| Liberty     | char/char.tcl (ngspice)      | build/lib           | lib/      |
+| Verilog     | char/verilog.tcl, from Liberty | build/verilog     | verilog/  |
 | sizes       | study/size.tcl (ngspice)     | study/sizes.csv     | generated |
 | study       | study/sweep.tcl (ngspice)    | study/*.csv         | generated |
 
-After a layout change, `make lef` copies the rebuilt abstracts into lef/, because sign-off compares the committed LEF with the one just built.
+After a layout change, `make lef` copies the rebuilt abstracts into lef/, because sign-off compares the committed LEF with the one just built. In the same way `make lib` characterises every cell at the three corners and copies the Liberty and Verilog into lib/ and verilog/, and `make lib-rewrite` writes them again from the last run's figures without simulating. The conventions of the Liberty files are given in doc/liberty.rst.
 
 ## 3. Commands
 
@@ -56,9 +60,10 @@ Two commands are used:
 | unit       | `tclsh tests/all.tcl`                                                                      |
 | views      | `make views` (schematic netlists, GDS and LEF of every cell and candidate)                 |
 | pin_access | `make pin-access` (block/pin_access.tcl in OpenROAD on the kit's tracks)                   |
+| char       | `make char` (signoff extract of the cells, char/char.tcl and char/verilog.tcl)             |
 | central    | `signoff run signoff/irv.toml -D set=central --only drawn,models`                          |
 | study      | `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original`       |
-| decks      | `make decks` (signoff extract of the candidates, then `tclsh tests/all.tcl tests/decks`)   |
+| decks      | `make decks` (signoff extract of the candidates and cells, then `tclsh tests/all.tcl tests/decks`) |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
 The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 128c14f with an empty HOME, so on 2 cores. The whole run holds the spec rows of irv_lsup_1 (180 sampled contention runs among them) and its two planted faults.
