@@ -97,6 +97,15 @@ proc liberty_figures {path} {
     dict set figures enable_rise_ns $rise
     dict set figures enable_fall_ns $fall
 
+    set te [liberty::pin [liberty::cell $library irv_ebufn_2] TE_B]
+    set range [liberty::complex $te rise_capacitance_range]
+    set numbers [lmap entry [join $range] {string trim $entry}]
+    if {[llength $range] != 1 || [llength $numbers] != 2
+            || ![string is double -strict [lindex $numbers 0]] || ![string is double -strict [lindex $numbers 1]]} {
+        liberty::fail $te "has rise_capacitance_range '$range', not one pair of numbers"
+    }
+    dict set figures te_rise_range_pf $numbers
+
     set y [liberty::pin [liberty::cell $library irv_inv_1] Y]
     lassign [middle_pair [arc_group $y internal_power A] rise_power fall_power] slew load rise fall
     dict set figures inv_point [list $slew $load]
@@ -200,7 +209,7 @@ test tristate-1.1 {the typical Liberty gives every figure} -body {
     set liberty [liberty_figures $typical]
     puts "Liberty: $liberty"
     dict size $liberty
-} -result 11
+} -result 12
 
 test tristate-1.2 {Z capacitance with the driver off agrees} -body {
     set deck(z_cap) [run_deck z_cap.sp irv_ebufn_2 {} {rise_pf fall_pf cap_pf}]
@@ -233,6 +242,16 @@ test tristate-1.4c {disable fall_transition (1 -> Z) agrees with R C ln 2} -body
     agrees "irv_ebufn_2 disable fall_transition (ns)" [disable_transition_ns] \
         [dict get $liberty disable_fall_slew_ns] "R C ln 2"
 } -result 1
+
+# The range's ends are the states of A, so the deck's two states are sorted
+# before they are compared.
+test tristate-1.4d {TE_B rise_capacitance_range agrees at both ends} -body {
+    set deck(input_cap) [run_deck input_cap.sp irv_ebufn_2 {} {low_pf high_pf}]
+    set states [lsort -real [list [dict get $deck(input_cap) low_pf] [dict get $deck(input_cap) high_pf]]]
+    lassign [dict get $liberty te_rise_range_pf] least greatest
+    list [agrees "irv_ebufn_2 TE_B least rise capacitance (pF)" [lindex $states 0] $least] \
+        [agrees "irv_ebufn_2 TE_B greatest rise capacitance (pF)" [lindex $states 1] $greatest]
+} -result {1 1}
 
 test tristate-1.5 {enable cell_rise agrees} -body {
     set deck(enable) [run_deck enable.sp irv_ebufn_2 [dict get $liberty ebufn_point] {rise_ns fall_ns}]

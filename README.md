@@ -66,20 +66,21 @@ Two commands are used:
 | decks      | `make decks` (signoff extract of the candidates and cells, then `tclsh tests/all.tcl tests/decks`) |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
-The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 128c14f with an empty HOME, so on 2 cores. The whole run holds the spec rows of irv_lsup_1 (180 sampled contention runs among them) and its two planted faults.
+The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 3c31718 with an empty HOME, so on 2 cores. The char stage characterises the five cells at three corners (30 ngspice processes). The whole run holds the spec rows of irv_lsup_1 and irv_ebufn_2 (180 sampled contention runs among them) and four planted faults.
 
 | stage      | time (s) |
 |------------|----------|
-| unit       | 30.2     |
-| views      | 1.7      |
-| pin_access | 1.5      |
-| central    | 22.9     |
-| study      | 29.6     |
-| decks      | 15.0     |
-| whole      | 100.5    |
-| sum        | 201.4    |
+| unit       | 60.2     |
+| views      | 2.5      |
+| pin_access | 1.9      |
+| char       | 82.9     |
+| central    | 30.6     |
+| study      | 29.2     |
+| decks      | 27.3     |
+| whole      | 146.5    |
+| sum        | 381.1    |
 
-Against the 60 minutes that CI may take, these stages use under 4 minutes. Characterisation and the block flow are not built yet, and the plan's estimate of their time stands until they are.
+Against the 60 minutes that CI may take, these stages use under 7 minutes. The block flow is not built yet, and the plan's estimate of its time stands until it is.
 
 The study has targets of its own, which take minutes of every core and do not run in CI:
 
