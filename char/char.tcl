@@ -237,13 +237,23 @@ proc char::instance {name cell suffix {shared {}}} {
     return "$name $nodes $cell"
 }
 
-proc char::supplies {cell corner suffix} {
-    set lines {}
+# The supplies that feed a cell, each {pin source corner_key}
+proc char::feeds {cell} {
+    set feeds {}
     foreach supply [cells::get $cell supplies] {
         switch -- $supply {
-            VDDH {lappend lines "vh$suffix vddh$suffix 0 [dict get $corner vdd]"}
-            VDDL {lappend lines "vl$suffix vddl$suffix 0 [dict get $corner vddl]"}
+            VDDH {lappend feeds {VDDH vh vdd}}
+            VDDL {lappend feeds {VDDL vl vddl}}
         }
+    }
+    return $feeds
+}
+
+proc char::supplies {cell corner suffix} {
+    set lines {}
+    foreach feed [feeds $cell] {
+        lassign $feed supply source level_key
+        lappend lines "$source$suffix [node $supply]$suffix 0 [dict get $corner $level_key]"
     }
     return $lines
 }
@@ -364,11 +374,9 @@ proc char::pins_deck {cell corner} {
         dict for {pin value} $state {
             lappend lines "v[node $pin]$suffix [node $pin]$suffix 0 [number [expr {$value * [level $cell $pin $corner]}]]"
         }
-        foreach supply [cells::get $cell supplies] {
-            if {$supply eq "VSS"} {
-                continue
-            }
-            set source [dict get {VDDH vh VDDL vl} $supply]$suffix
+        foreach feed [feeds $cell] {
+            lassign $feed supply source
+            set source $source$suffix
             lappend measures \
                 "meas tran i$source find i($source) at=${last}n" \
                 "echo \"leak_current [state_name $state] $supply = \$&i$source\""
@@ -560,11 +568,9 @@ proc char::point_lines {cell corner arc slew load i j} {
             "echo \"$key $edge delay = \$&d_$edge\"" \
             "echo \"$key $edge slew = \$&s_$edge\"" \
             "echo \"$key $edge end = \$&end_$edge\""
-        foreach supply [cells::get $cell supplies] {
-            if {$supply eq "VSS"} {
-                continue
-            }
-            set source [dict get {VDDH vh VDDL vl} $supply]$suffix
+        foreach feed [feeds $cell] {
+            lassign $feed supply source
+            set source $source$suffix
             lappend lines \
                 "meas tran q_${edge}_$source integ i($source) from=[number $w0]n to=[number $w1]n" \
                 "meas tran i_${edge}_$source find i($source) at=[number $w1]n" \
@@ -657,12 +663,10 @@ proc char::pin_figures {cell corner values path} {
     }
     foreach state [states $cell] {
         set power 0.0
-        foreach supply [cells::get $cell supplies] {
-            if {$supply eq "VSS"} {
-                continue
-            }
+        foreach feed [feeds $cell] {
+            lassign $feed supply - level_key
             set current [need $values "leak_current [state_name $state] $supply" $path]
-            set volts [dict get $corner [dict get {VDDH vdd VDDL vddl} $supply]]
+            set volts [dict get $corner $level_key]
             set power [expr {$power - $current * $volts}]
         }
         # Below abstol on every supply the sign is the solver's noise.
@@ -710,11 +714,9 @@ proc char::arc_figures {cell corner arc slews loads values path} {
 
                 set window [need $values "$key $edge window" $path]
                 set energy 0.0
-                foreach supply [cells::get $cell supplies] {
-                    if {$supply eq "VSS"} {
-                        continue
-                    }
-                    set volts [dict get $corner [dict get {VDDH vdd VDDL vddl} $supply]]
+                foreach feed [feeds $cell] {
+                    lassign $feed supply - level_key
+                    set volts [dict get $corner $level_key]
                     set charge [need $values "$key $edge charge $supply" $path]
                     set current [need $values "$key $edge current $supply" $path]
                     set energy [expr {$energy - ($charge - $current * $window) * $volts}]
