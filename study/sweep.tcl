@@ -90,18 +90,8 @@ source [file join $::sweep::root study pool.tcl]
 # Files
 # ------------------------------------------------------------------------------
 
-proc sweep::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc sweep::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} sweep::read_text {} pool::read_text
+interp alias {} sweep::write_text {} pool::write_text
 
 proc sweep::project_path {path} {
     variable root
