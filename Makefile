@@ -16,7 +16,10 @@ SITE       := $(BUILD)/lef/irv_site.lef
 .PHONY: all views lef char lib lib-rewrite signoff pin-access size study-contention study study-tables study-plots test unit decks pending clean
 .DELETE_ON_ERROR:
 
+# The rebuilt check compares lib/ and verilog/ with build/, so every run
+# characterises again before the sign-off.
 all: views
+	$(MAKE) char
 	$(MAKE) signoff
 
 views: $(NETLISTS) $(LAYOUTS) $(SITE)

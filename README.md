@@ -50,7 +50,7 @@ After a layout change, `make lef` copies the rebuilt abstracts into lef/, becaus
 
 Two commands are used:
 
-    make          # builds every view, then runs signoff on the full cell set
+    make          # builds every view and the Liberty under build/, then runs signoff on the full cell set
     make test     # the tcltest suites, then the CI order below
 
 `make test` runs the stages below in order, each only if the ones before it passed, and then prints signoff/pending. It prints the time of each stage and fails when a stage fails. CI calls it through .ci/run, which installs the Debian packages it needs first.
