@@ -44,8 +44,8 @@ namespace eval char {
     variable jobs          1
 }
 
-source [file join $char::root char cells.tcl]
-source [file join $char::root study pool.tcl]
+source -encoding utf-8 [file join $char::root char cells.tcl]
+source -encoding utf-8 [file join $char::root study pool.tcl]
 
 # ------------------------------------------------------------------------------
 # Files

@@ -194,6 +194,7 @@ proc liberty::read {path} {
         error "no file $path"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [::read $channel]
     close $channel
     return [parse $text $path]

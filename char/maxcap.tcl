@@ -5,7 +5,7 @@
 
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] liberty.tcl]
 
 namespace eval maxcap {
     variable usage {usage: tclsh char/maxcap.tcl TYPICAL LIBERTY...}

@@ -5,7 +5,7 @@
 
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] liberty.tcl]
 
 namespace eval verilog {
     variable usage {usage: tclsh char/verilog.tcl LIBERTY OUTDIR}
@@ -190,6 +190,7 @@ proc verilog::generate {source outdir} {
     file mkdir $outdir
     dict for {name text} $models {
         set channel [open [file join $outdir $name.v] w]
+        fconfigure $channel -encoding utf-8
         puts -nonewline $channel $text
         close $channel
     }

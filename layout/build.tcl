@@ -10,7 +10,7 @@ if {[catch {
     # Magic 8.3 writes only the first rectangle of a mask hint set while its
     # DRC is off, which would leave the pSD band of irv_tap in one piece.
     drc on
-    source [file join $here template.tcl]
+    source -encoding utf-8 [file join $here template.tcl]
     set folder $here
     if {[info exists env(IRV_LAYOUT_DIR)]} {
         set folder $env(IRV_LAYOUT_DIR)
@@ -19,7 +19,7 @@ if {[catch {
     if {![file exists $script]} {
         error "no layout script for $cell"
     }
-    source $script
+    source -encoding utf-8 $script
     irv::finish [file join $build gds] [file join $build lef]
 } message]} {
     puts stderr "layout: $message"

@@ -8,4 +8,4 @@ set wp       0.30
 set n1_width 0.60
 set p1_gate  A
 
-source [file join [file dirname [info script]] lsup_conv.tcl]
+source -encoding utf-8 [file join [file dirname [info script]] lsup_conv.tcl]

@@ -8,4 +8,4 @@ set wp       0.30
 set n1_width 2.00
 set p1_gate  VSS
 
-source [file join [file dirname [info script]] lsup_conv.tcl]
+source -encoding utf-8 [file join [file dirname [info script]] lsup_conv.tcl]

@@ -2,7 +2,7 @@
 # site.tcl             Writes the row site abstract
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] template.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] template.tcl]
 
 if {$argc != 1} {
     puts stderr "usage: tclsh layout/site.tcl OUTPUT.lef"

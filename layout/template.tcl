@@ -568,9 +568,11 @@ proc irv::finish {gds_dir lef_dir} {
     set lef [file join $lef_dir $cell.lef]
     lef write $lef -nomaster
     set channel [open $lef r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     set channel [open $lef w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel [lef_text $cell $text]
     close $channel
 }
@@ -610,6 +612,7 @@ proc irv::site_lef {path} {
         "END LIBRARY"] "\n"]
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts $channel $text
     close $channel
 }

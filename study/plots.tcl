@@ -5,7 +5,7 @@
 
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] report.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] report.tcl]
 
 namespace eval plots {
     variable usage   {usage: tclsh study/plots.tcl ?-csv DIR? ?-out DIR? ?-work DIR? ?-gnuplot COMMAND?}
@@ -189,6 +189,7 @@ proc plots::draw {gnuplot work out name csv lines} {
         "set terminal svg size 960,720 fixed noenhanced font \"Helvetica,12\" background \"#ffffff\"" \
         "set output \"$raw\""]
     set channel [open $script w]
+    fconfigure $channel -encoding utf-8
     puts $channel [join [concat $head $lines] \n]
     close $channel
     file delete $raw
@@ -202,6 +203,7 @@ proc plots::draw {gnuplot work out name csv lines} {
     }
     file mkdir $out
     set channel [open [file join $out $name.svg] w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

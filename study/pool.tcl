@@ -17,6 +17,7 @@ namespace eval pool {
 
 proc pool::read_text {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -24,6 +25,7 @@ proc pool::read_text {path} {
 
 proc pool::write_text {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

@@ -57,8 +57,8 @@ namespace eval report {
 }
 
 # Sizing CSV reader, LEF size and RST tables
-source [file join $::report::root study tables.tcl]
-source [file join $::report::root study choice.tcl]
+source -encoding utf-8 [file join $::report::root study tables.tcl]
+source -encoding utf-8 [file join $::report::root study choice.tcl]
 
 # ------------------------------------------------------------------------------
 # CSV files
@@ -691,6 +691,7 @@ proc report::main {argv} {
     }
     set text [render [inputs $options(csv) $options(contention) $options(lef)]]
     set channel [open $options(out) w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

@@ -6,7 +6,7 @@
 package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root study pool.tcl]
+source -encoding utf-8 [file join $root study pool.tcl]
 
 set usage {usage: tclsh study/size.tcl search|evaluate ?-jobs N? ?-netlists DIR? ?-csv PATH? ?-work DIR? ?-sizes PATH? ?-ngspice COMMAND? CELL ...}
 
@@ -43,6 +43,7 @@ set columns {cell corner temp_c wn_um wp_um worst_rise_ns worst_rise_seed worst_
 
 proc read_text {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -50,6 +51,7 @@ proc read_text {path} {
 
 proc write_text {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

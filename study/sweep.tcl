@@ -84,7 +84,7 @@ namespace eval sweep {
         iddh_1s_ua x_1s_v x_1s_state}
 }
 
-source [file join $::sweep::root study pool.tcl]
+source -encoding utf-8 [file join $::sweep::root study pool.tcl]
 
 # ------------------------------------------------------------------------------
 # Files

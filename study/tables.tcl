@@ -16,6 +16,7 @@ proc read_text {path} {
         error "no file $path"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -165,6 +166,7 @@ proc main {argv} {
     }
     set text [render $options(sizes) $options(contention) $options(lef)]
     set channel [open $options(out) w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

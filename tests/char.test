@@ -28,6 +28,7 @@ set env(PDK_ROOT) [file join $scratch pdk]
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -36,6 +37,7 @@ proc read_file {path} {
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -68,7 +70,7 @@ set all_libs [lsort [concat {*}[lmap name {central full} {dict get $sets $name l
 
 interp create unit
 unit eval [list set argv0 test]
-unit eval [list source $script]
+unit eval [list source -encoding utf-8 $script]
 set corners [unit eval [list char::read_corners [file join $root signoff irv.limits.toml]]]
 set typical [lindex $corners 0]
 set typ     [dict get $typical name]

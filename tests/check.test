@@ -13,11 +13,12 @@ set scratch [file join $tmpdir irv-check-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-source [file join $root study size.tcl]
-source [file join $root study check compare.tcl]
+source -encoding utf-8 [file join $root study size.tcl]
+source -encoding utf-8 [file join $root study check compare.tcl]
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -25,6 +26,7 @@ proc read_file {path} {
 
 proc write_file {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 configure -verbose {pass body error} {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root study choice.tcl]
+source -encoding utf-8 [file join $root study choice.tcl]
 
 # Mean delay 0.8 ns, 200 fJ, product 160
 proc candidate {cell args} {

@@ -17,7 +17,7 @@ set scratch [file join $tmpdir irv-maxcap-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-source [file join $root char maxcap.tcl]
+source -encoding utf-8 [file join $root char maxcap.tcl]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -25,6 +25,7 @@ source [file join $root char maxcap.tcl]
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -32,6 +33,7 @@ proc read_file {path} {
 
 proc write_file {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

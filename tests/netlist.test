@@ -23,6 +23,7 @@ file mkdir $scratch
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text

@@ -31,6 +31,7 @@ set candidates {
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -39,6 +40,7 @@ proc read_file {path} {
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -46,7 +48,7 @@ proc write_file {path text} {
 # The script's procedures, in an interpreter of their own
 interp create unit
 unit eval [list set argv0 test]
-unit eval [list source $script]
+unit eval [list source -encoding utf-8 $script]
 
 proc unit_log {text} {
     set path [file join $::scratch unit.log]
@@ -345,6 +347,7 @@ test size-3.12 {a sizes CSV with other columns stops the evaluation} -body {
 test size-4.1 {the narrowest widths are taken when they pass} -body {
     lassign [search {1 {1.0 1.0}}] status output rows
     set channel [open [file join $scratch search.csv]]
+    fconfigure $channel -encoding utf-8
     gets $channel comment
     close $channel
     list $status $comment [llength $rows] [row $rows sf 125]

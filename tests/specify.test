@@ -18,7 +18,7 @@ set scratch [file join $tmpdir irv-specify-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-source [file join $root char liberty.tcl]
+source -encoding utf-8 [file join $root char liberty.tcl]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -26,6 +26,7 @@ source [file join $root char liberty.tcl]
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -33,6 +34,7 @@ proc read_file {path} {
 
 proc write_file {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

@@ -28,6 +28,7 @@ set netlist [file join $cases extracted irv_lsup_dcvs.spice]
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -36,13 +37,14 @@ proc read_file {path} {
 proc write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
 
 interp create unit
 unit eval [list set argv0 test]
-unit eval [list source $script]
+unit eval [list source -encoding utf-8 $script]
 
 set transient {corner tt temp 25 vddl 1.2 vddh 3.3 load_ff 20}
 

@@ -14,10 +14,11 @@ set scratch [file join $tmpdir irv-tables-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-source [file join $root study tables.tcl]
+source -encoding utf-8 [file join $root study tables.tcl]
 
 proc read_file {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -25,6 +26,7 @@ proc read_file {path} {
 
 proc write_file {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -118,7 +120,7 @@ test tables-3.1 {doc/lsup_sizing.rst is the rendering of the committed CSVs and 
 # Measurement tables
 # ------------------------------------------------------------------------------
 
-source [file join $root study plots.tcl]
+source -encoding utf-8 [file join $root study plots.tcl]
 
 set report_cases [file join $cases report]
 set pair {irv_lsup_dcvs irv_lsup_conv1}
@@ -352,6 +354,19 @@ test plots-1.6 {each committed plot names the CSV and commit it was drawn from} 
 test report-4.1 {doc/lsup_sweep.rst is the rendering of the committed CSVs and LEF} -body {
     expr {[read_file [file join $root doc lsup_sweep.rst]] eq [report::render [report::inputs \
         [file join $root study] [file join $root study contention.csv] [file join $root lef]]]}
+} -result 1
+
+# The report holds a superscript two, which a locale-encoded channel would
+# write as another byte sequence.
+test report-4.2 {the report renders to the committed bytes with LANG and LC_ALL unset} -body {
+    set out [file join $scratch locale.rst]
+    exec env -u LANG -u LC_ALL -u LC_CTYPE [info nameofexecutable] [file join $root study report.tcl] -out $out
+    set committed [open [file join $root doc lsup_sweep.rst] rb]
+    set rendered [open $out rb]
+    set same [expr {[read $committed] eq [read $rendered]}]
+    close $committed
+    close $rendered
+    return $same
 } -result 1
 
 set failed $tcltest::numTests(Failed)

@@ -31,12 +31,13 @@ proc lef args {
         set path [lindex $args 1]
         set name [file rootname [file tail $path]]
         set channel [open $path w]
+        fconfigure $channel -encoding utf-8
         puts $channel "VERSION 5.7 ;\nMACRO $name\nEND $name\nEND LIBRARY"
         close $channel
     }
 }
 
-source [file join $root layout template.tcl]
+source -encoding utf-8 [file join $root layout template.tcl]
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -49,6 +50,7 @@ proc fresh {{sites 3}} {
 
 proc read_lines {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     split [string trimright $text \n] \n

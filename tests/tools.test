@@ -61,6 +61,7 @@ test build-1.4 {a pin on Metal1 track 1 fails the build} -body {
 test build-1.5 {the LEF says what wrote it} -body {
     magic_build irv_fill_1 ""
     set channel [open [file join $scratch lef irv_fill_1.lef]]
+    fconfigure $channel -encoding utf-8
     gets $channel line
     close $channel
     set line
@@ -77,9 +78,11 @@ test site-1.2 {the site LEF matches the committed one} -body {
     set path [file join $scratch irv_site.lef]
     run $tclsh [file join $root layout site.tcl] $path
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set built [read $channel]
     close $channel
     set channel [open [file join $root lef irv_site.lef]]
+    fconfigure $channel -encoding utf-8
     set committed [read $channel]
     close $channel
     expr {$built eq $committed}

@@ -10,6 +10,7 @@ proc fail {message} {
 
 proc read_text {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text

@@ -12,6 +12,7 @@ proc check::read_log {path names} {
         error "no log $path"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     set figures {}

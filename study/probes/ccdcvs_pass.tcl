@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # Schematic-level probe, no layout and no mismatch: tclsh study/probes/ccdcvs_pass.tcl
 
-source [file join [file dirname [info script]] probe.tcl]
+source -encoding utf-8 [file join [file dirname [info script]] probe.tcl]
 set folder [probe::folder ccdcvs_pass]
 
 proc deck {models corner pass pulldown} {

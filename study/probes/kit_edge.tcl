@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # tclsh study/probes/kit_edge.tcl, after make study (reads build/extracted)
 
-source [file join [file dirname [info script]] probe.tcl]
+source -encoding utf-8 [file join [file dirname [info script]] probe.tcl]
 set folder [probe::folder kit_edge]
 set kit    [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set lv     [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # Schematic-level probe, no layout and no mismatch: tclsh study/probes/latch_corner.tcl
 
-source [file join [file dirname [info script]] probe.tcl]
+source -encoding utf-8 [file join [file dirname [info script]] probe.tcl]
 set folder [probe::folder latch_corner]
 
 proc deck {models corner temp width} {

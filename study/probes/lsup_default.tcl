@@ -4,9 +4,9 @@
 # Schematic-level probe: tclsh study/probes/lsup_default.tcl ?JOBS?
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here probe.tcl]
-source [file join $here .. pool.tcl]
-source [file join $here .. size.tcl]
+source -encoding utf-8 [file join $here probe.tcl]
+source -encoding utf-8 [file join $here .. pool.tcl]
+source -encoding utf-8 [file join $here .. size.tcl]
 
 set jobs [expr {$argc ? [lindex $argv 0] : 2}]
 set folder [file normalize [probe::folder lsup_default]]
@@ -59,6 +59,7 @@ cx   x    0 20f
 
 proc probe::text {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text

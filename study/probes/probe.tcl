@@ -13,6 +13,7 @@ proc probe::folder {name} {
     set folder [file join build probes $name]
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
+    fconfigure $channel -encoding utf-8
     puts $channel "osdi '$osdi'\nset num_threads=1"
     close $channel
     return $folder
@@ -20,6 +21,7 @@ proc probe::folder {name} {
 
 proc probe::write {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -28,6 +30,7 @@ proc probe::write {path text} {
 proc probe::delays {folder name text} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts $channel $text
     close $channel
     catch {exec sh -c "cd [list $folder] && ngspice -b [file tail $path]" 2>@1} log

@@ -14,11 +14,12 @@ set scratch   [file join $tmpdir irv-decks-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-source [file join $root study check compare.tcl]
-source [file join $root study sweep.tcl]
+source -encoding utf-8 [file join $root study check compare.tcl]
+source -encoding utf-8 [file join $root study sweep.tcl]
 
 proc write_file {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -134,6 +135,7 @@ proc lowest_vddl {path cell corner} {
         error "no $path"
     }
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set lines [split [read $channel] \n]
     close $channel
     set found {}

@@ -16,13 +16,14 @@ set scratch   [file join $tmpdir irv-tristate-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-source [file join $root char liberty.tcl]
-source [file join $root study check compare.tcl]
+source -encoding utf-8 [file join $root char liberty.tcl]
+source -encoding utf-8 [file join $root study check compare.tcl]
 
 set tolerance 0.10
 
 proc write_file {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -153,6 +154,7 @@ proc run_deck {deck cell point names {folder_name ""}} {
         error "ngspice stopped on $deck, see $log"
     }
     set channel [open $log r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     if {[regexp -nocase -line {^.*(error|failed).*$} $text line]} {

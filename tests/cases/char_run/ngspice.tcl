@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 set channel [open [lindex $argv end] r]
+fconfigure $channel -encoding utf-8
 set deck [read $channel]
 close $channel
 set lines [split $deck \n]

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 set channel [open [lindex $argv end] r]
+fconfigure $channel -encoding utf-8
 set deck [read $channel]
 close $channel
 
@@ -80,6 +81,7 @@ if {$kind eq "transfer"} {
         lappend lines [format " %.7e  %.7e  %.7e  %.7e  %.7e " $s $a $x $vddh $vddl]
     }
     set channel [open curve.txt w]
+    fconfigure $channel -encoding utf-8
     puts $channel [join $lines \n]
     close $channel
     puts "No. of Data Rows : [expr {$last + 1}]\nNote: Simulation executed from .control section "
