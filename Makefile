@@ -13,12 +13,13 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlis
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef char lib lib-rewrite signoff pin-access size study-contention study study-tables study-plots test unit decks pending clean
+.PHONY: all views lef char lib lib-rewrite signoff pin-access block block-run block-logic size study-contention study study-tables study-plots test unit decks pending clean
 .DELETE_ON_ERROR:
 
 # The rebuilt check compares lib/ and verilog/ with build/, so every run
 # characterises again before the sign-off.
 all: views
+	$(MAKE) block
 	$(MAKE) char
 	$(MAKE) signoff
 
@@ -83,6 +84,45 @@ signoff: views
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+OPENROAD     := openroad -exit -no_init -no_splash -threads 1
+MAGIC        := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# Highest utilisation of the central block that routes clean (doc/block.rst).
+CENTRAL_UTIL := 50
+
+# The central block at its stated utilisation and the odd-row case.
+block: views
+	$(MAKE) --no-print-directory block-run BLOCK=bus_port_central UTIL=$(CENTRAL_UTIL)
+	$(MAKE) --no-print-directory block-run BLOCK=bus_port_central_odd FIXED=block/bus_port_central_odd.place
+
+# One block through the flow and Magic into build/block/BLOCK, with UTIL or
+# FIXED (a placement list). DESIGN names the netlist and SET the cell set.
+DESIGN ?= bus_port_central
+SET    ?= central
+UTIL   ?=
+FIXED  ?=
+block-run:
+	rm -rf $(BUILD)/block/$(BLOCK)
+	mkdir -p $(BUILD)/block/$(BLOCK)
+	IRV_DESIGN=$(DESIGN) IRV_NETLIST=block/$(DESIGN).v IRV_SET=$(SET) IRV_UTIL=$(UTIL) IRV_FIXED=$(FIXED) \
+	    IRV_OUT=$(BUILD)/block/$(BLOCK) $(OPENROAD) block/flow.tcl >$(BUILD)/block/$(BLOCK)/flow.log 2>&1; \
+	    status=$$?; grep '^flow:' $(BUILD)/block/$(BLOCK)/flow.log; exit $$status
+	cd $(BUILD)/block/$(BLOCK) && IRV_DEF=final.def IRV_GDS=final.gds IRV_CELL_GDS=$(CURDIR)/$(BUILD)/gds \
+	    $(MAGIC) $(CURDIR)/block/gds.tcl </dev/null >gds.log 2>&1 || { tail -3 gds.log; exit 1; }
+
+# Every value of a, driven and released, on the cells' Verilog models. Icarus
+# ignores specify blocks without -gspecify, and then a slow cell would pass.
+LOGIC := $(BUILD)/block/logic
+block-logic:
+	mkdir -p $(LOGIC)
+	iverilog -gspecify -o $(LOGIC)/bus_port_central.vvp -s bus_port_central_tb \
+	    block/bus_port_central_tb.v block/bus_port_central.v $(CELLS:%=verilog/%.v)
+	vvp -n $(LOGIC)/bus_port_central.vvp
+
+# ------------------------------------------------------------------------------
 # Pin access
 # ------------------------------------------------------------------------------
 
@@ -131,8 +171,11 @@ test:
 	$(MAKE) --no-print-directory unit || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl pin_access $(MAKE) --no-print-directory pin-access || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl block_logic $(MAKE) --no-print-directory block-logic || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl block $(MAKE) --no-print-directory block || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl char $(MAKE) --no-print-directory char || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl odd_rows signoff run $(CONFIG) -D set=central -D block=bus_port_central_odd -D point=-odd --only routed || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl study signoff run $(CONFIG) -D set=study --only $(STUDY_CHECKS) || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl decks $(MAKE) --no-print-directory decks || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl whole signoff run $(CONFIG) || status=$$?; \
