@@ -13,7 +13,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice) $(CANDIDATES:%=$(BUILD)/netlis
 LAYOUTS    := $(CELLS:%=$(BUILD)/gds/%.gds) $(CANDIDATES:%=$(BUILD)/gds/%.gds)
 SITE       := $(BUILD)/lef/irv_site.lef
 
-.PHONY: all views lef char lib lib-rewrite signoff pin-access block block-run block-logic size study-contention study study-tables study-plots test unit decks pending clean
+.PHONY: all views lef char lib lib-rewrite signoff pin-access block block-run block-logic block-sweep block-above block-picture size study-contention study study-tables study-plots test unit decks pending clean
 .DELETE_ON_ERROR:
 
 # The rebuilt check compares lib/ and verilog/ with build/, so every run
@@ -91,7 +91,7 @@ OPENROAD     := openroad -exit -no_init -no_splash -threads 1
 MAGIC        := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # Highest utilisation of the central block that routes clean (doc/block.rst).
-CENTRAL_UTIL := 50
+CENTRAL_UTIL := 70
 
 # The central block at its stated utilisation and the odd-row case.
 block: views
@@ -112,6 +112,24 @@ block-run:
 	    status=$$?; grep '^flow:' $(BUILD)/block/$(BLOCK)/flow.log; exit $$status
 	cd $(BUILD)/block/$(BLOCK) && IRV_DEF=final.def IRV_GDS=final.gds IRV_CELL_GDS=$(CURDIR)/$(BUILD)/gds \
 	    $(MAGIC) $(CURDIR)/block/gds.tcl </dev/null >gds.log 2>&1 || { tail -3 gds.log; exit 1; }
+
+# Utilisation sweep of the central block into block/sweep_central.csv. Not
+# run in CI, since thirteen points keep every core busy for minutes.
+SWEEP := tclsh block/sweep.tcl -design bus_port_central -set central -from 30 -to 90 -step 5
+block-sweep: views
+	$(SWEEP) -csv block/sweep_central.csv
+
+# Fails when CENTRAL_UTIL is not the sweep's highest clean point, or when the
+# step above it routes clean, because the stated figure would then be stale.
+block-above: views
+	test "$$(tclsh block/sweep.tcl -highest block/sweep_central.csv)" = "$(CENTRAL_UTIL)" || \
+	    { echo "CENTRAL_UTIL $(CENTRAL_UTIL) is not the highest clean point of block/sweep_central.csv"; exit 1; }
+	$(SWEEP) -above $(CENTRAL_UTIL)
+
+# The picture of doc/block.rst, rendered by KLayout from the routed GDS
+PYTHON_EXE ?= python3
+block-picture:
+	$(PYTHON_EXE) block/picture.py $(BUILD)/block/bus_port_central/final.gds doc/plots/bus_port_central.png
 
 # Every value of a, driven and released, on the cells' Verilog models. Icarus
 # ignores specify blocks without -gspecify, and then a slow cell would pass.
@@ -172,7 +190,7 @@ test:
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl views $(MAKE) -j$(JOBS) views || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl pin_access $(MAKE) --no-print-directory pin-access || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl block_logic $(MAKE) --no-print-directory block-logic || status=$$?; \
-	[ $$status -ne 0 ] || tclsh tests/stage.tcl block $(MAKE) --no-print-directory block || status=$$?; \
+	[ $$status -ne 0 ] || tclsh tests/stage.tcl block $(MAKE) --no-print-directory block block-above || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl char $(MAKE) --no-print-directory char || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl central signoff run $(CONFIG) -D set=central --only drawn,models || status=$$?; \
 	[ $$status -ne 0 ] || tclsh tests/stage.tcl odd_rows signoff run $(CONFIG) -D set=central -D block=bus_port_central_odd -D point=-odd --only routed || status=$$?; \
