@@ -12,11 +12,13 @@ The findings below come from the review of the plan that preceded design work. E
    ====  =====================================================  ========  ================================================  ==================================================
    id    failing case                                           severity  fix                                               covered by
    ====  =====================================================  ========  ================================================  ==================================================
-   R1    A VDDL island reaching y = 4.92 leaves no room for a   high      Island top at 4.08 or below, VDDH strip from      Not covered yet. The block's fixed odd-row case
-         VDDH strip, so every converter cuts the row's well.              5.88 to 6.72 over it, tap pitch 30 or less.       and the routed check at every utilisation of the
-         Two abutted converters in the top row of an odd-row              irv::vddl_island and irv::wells draw this and     sweep (plan:block:odd_rows, plan:block:sweep).
-         core leave a well piece with no tie (LU.a, routed                refuse an island above 4.08.                      The template limits are in tests/template.test.
-         LVS).
+   R1    A VDDL island reaching y = 4.92 leaves no room for a   high      Island top at 4.08 or below, VDDH strip from      The fixed odd-row case bus_port_central_odd (two
+         VDDH strip, so every converter cuts the row's well.              5.88 to 6.72 over it, tap pitch 30 or less.       irv_lsup_1 abutted in the unflipped top row of a
+         Two abutted converters in the top row of an odd-row              irv::vddl_island and irv::wells draw this and     three-row core), which passes routed in the CI
+         core leave a well piece with no tie (LU.a, routed                refuse an island above 4.08.                      stage odd_rows, and the routed check of every
+         LVS).                                                                                                              clean point of the sweep (doc/block.rst section
+                                                                                                                            6). The template limits are in
+                                                                                                                            tests/template.test.
    R2    Magic's ntap layer writes nBuLay over the whole        high      Ties drawn with hvnsd and hvpsd only. The         The drc check places each cell between irv_tap
          NWell, which brings NBL.c to NBL.e against every                 template refuses ntap and hvntap.                 cells, and the abutment check lays irv_tap
          neighbour.                                                                                                         against every cell in every flip. Both pass for
@@ -69,9 +71,12 @@ The cases below came from a second reading of the plan, from the first cells dra
          opposite data can short VDDH to VSS through the bus.                                                               covered yet: the row of the same kind on
                                                                                                                             irv_lsebufn_4 (plan:cell:irv_lsebufn_4) and the
                                                                                                                             block's bus_off bench (plan:bench:bus_off).
-   S3    Taps only from the left end at a pitch of 30 leave     high      irv_tap at both ends of every row and at a pitch  Not covered yet. The routed check at every
-         Activ near the right end of a 57.6 wide row about 26             of 30 or less between them.                       utilisation of the sweep (plan:block:taps,
-         from a tie (LU.a and LU.b allow 20).                                                                               plan:block:sweep).
+   S3    Taps only from the left end at a pitch of 30 leave     high      irv_tap at both ends of every row and at a pitch  block/flow.tcl places irv_tap flush with both ends
+         Activ near the right end of a 57.6 wide row about 26             of 30 or less between them.                       of every row and at most 30 apart, and stops on a
+         from a tie (LU.a and LU.b allow 20).                                                                               missing end tap or a wider gap (tests/flow.test,
+                                                                                                                            with gaps of 29.76 and 30.24). The routed check
+                                                                                                                            passes at every clean point of the sweep and on
+                                                                                                                            the odd-row case.
    S4    A one-site filler between two facing converters left   high      Every cell keeps VDDH NWell within 0.62 of each   The abutment check of the study stage in CI, which
          a 0.48 wide NWell finger (NW.a 0.62). The first cells            side edge, and islands keep 2.42 from the side    places the four candidates, irv_inv_1, irv_tap and
          showed a second case, a neighbour's P+ Activ only                edges (T1).                                       irv_fill_1 side by side in every pair and flip.
@@ -123,17 +128,17 @@ The findings below came up while the cells and the up-converter candidates were 
          2.99, so the nBuLay pieces of the wells beside a                 The band keeps 2.80 from the island (NBL.d
          converter end within 1.5 of each other (NBL.b).                  2.20).
    T3    A converter's VDDH NWell has no tie of its own and     high      irv::wells labels the VDDH NWell of an island     The lvs check of every candidate in the study
-         its PMOS bodies sit on two ports (VDDL and VDDH), so             cell as a piece of the VDDH port, which the       stage, and the routed check of the block once it
-         LVS left the well as an unnamed net and every                    taps of the row join.                             exists (plan:block:flow), which compares each
-         candidate failed.                                                                                                  transistor's body.
+         its PMOS bodies sit on two ports (VDDL and VDDH), so             cell as a piece of the VDDH port, which the taps  stage, and the routed check of the central block
+         LVS left the well as an unnamed net and every                    of the row join.                                  and the odd-row case, whose LVS compares each
+         candidate failed.                                                                                                  transistor's body, in CI.
    T4    irv_tap drew no pSD band, because a mask hint set      medium    layout/build.tcl keeps Magic's DRC on, and        The abutment check of the central and study
          while Magic's DRC is off keeps only its first                    irv_tap draws its band with a hole around the     stages. The pSD band pieces have cases just past
          rectangle. With taps one site apart in neighbouring              NWell tie, whole along the top edge.              pSD.a in tests/template.test.
          rows, the pSD of the cells beside them met only at a
          corner (pSD.a, pSD.b).
-   T5    The flow platform's make_tracks.tcl for ihp-sg13g2     medium    Tracks are made from the tech LEF alone           block/pin_access.tcl in CI. The block flow is not
-         gives Metal1 a 0.48 and Metal2 a 0.42 pitch, the                 (make_tracks with no arguments), which matches    built yet (plan:block:tracks).
-         reverse of the tech LEF and the kit's tracks.info. A             tracks.info.
+   T5    The flow platform's make_tracks.tcl for ihp-sg13g2     medium    Tracks are made from the pitch and offset of      block/pin_access.tcl in CI, and the tracks step of
+         gives Metal1 a 0.48 and Metal2 a 0.42 pitch, the                 each layer in the tech LEF, which match           block/flow.tcl, which stops when a layer's tracks
+         reverse of the tech LEF and the kit's tracks.info. A             tracks.info.                                      are off its pitch or a row is off the grids.
          block flow that sources it routes off the cells' pin
          grid.
    ====  =====================================================  ========  ================================================  ==================================================
@@ -164,3 +169,35 @@ The findings below came from the study's sweep of the extracted candidates and f
          1.0 V, while the DC transfer still switches at 0.9 V.
    ====  =====================================================  ========  ================================================  ==================================================
 
+5. Findings on the block flow and the release converters
+========================================================
+
+The findings below came from a review of the plan's change for the central block, the power grid in a block, the VDDL-off default and the rows of irv_lsup_4 and irv_lsebufn_4. Each is fixed in the plan as stated.
+
+.. table:: Block flow findings
+
+   ====  =====================================================  ========  ================================================  ==================================================
+   id    failing case                                           severity  fix                                               covered by
+   ====  =====================================================  ========  ================================================  ==================================================
+   B1    The flow added the VDDL Via2 while building the power  high      The Via2_XX is added after detailed placement     The vddl_vias step of block/flow.tcl on both
+         grid, before placement. With no converter placed no              and before routing, with its Metal3 inside the    blocks of CI, the routed LVS of the central and
+         crossing exists, so every converter's VDDL floats and            0.20 stripe, and the flow stops when the via      odd-row blocks, and tests/flow.test with a stripe
+         LVS fails at every utilisation.                                  count differs from the VDDL pin count.            on the row boundary and one trimmed short of the
+                                                                                                                            pin.
+   B2    A logic testbench with fixed data lets two crossed     high      The central netlist is driven with every value    make block-logic in CI, and the fault
+         wires that carry equal bits pass, and routed LVS                 of a, driven and released. The full netlist's     bus_bits_crossed of the whole run, which crosses
+         compares against the same netlist.                               eight data words wait for block/bus_port.v.       bus bits 1 and 2 and must fail it (also
+                                                                                                                            tests/block_logic.test). Not covered yet for the
+                                                                                                                            full netlist (plan:block:logic_bench).
+   B3    An odd-row case drawn from the utilisation leaves the  medium    A fixed core of exactly three rows with places    The odd-row block in the CI stage odd_rows under
+         top row flipped at even row counts, so the unpaired              relative to the top row and its taps. Every flow  signoff --only routed
+         strip goes untested.                                             run prints its row count and top-row              (block/bus_port_central_odd.place, top row R0).
+                                                                          orientation.
+   B4    CI built the block only at the stated utilisation,     medium    CI also runs one step higher and fails when that  make block-above in the CI block stage on the
+         which proves a lower bound, so a change that made the            point is clean too. At 90 percent there is no     central block (75 percent, not clean). Not covered
+         next step clean would leave doc/block.rst stale.                 step above, and the document says so.             yet for the full bus port (plan:block:sweep).
+   B5    irv_lsup_4 had a binding VDDL-off row but no default   medium    Every converter latch carries the leaker and the  Not covered yet. The row lsup4_off_default stands
+         circuit, so X stays at 0 V 1 s after VDDL falls from             weak NMOS, sized by the same rule, and            in signoff/pending until irv_lsup_4 is drawn
+         A low at ss 25 C.                                                irv_lsup_4 gets a no-leaker fault like            (plan:cell:irv_lsup_4).
+                                                                          irv_lsup_1's.
+   ====  =====================================================  ========  ================================================  ==================================================

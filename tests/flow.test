@@ -8,7 +8,6 @@ namespace import ::tcltest::*
 configure -verbose {pass body error} {*}$argv
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set cases   [file join $root tests cases flow]
 set tmpdir  [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set scratch [file join $tmpdir irv-flow-[pid]]
 file delete -force $scratch
@@ -251,7 +250,13 @@ proc flow {args} {
 set flows 0
 
 test input-1.1 {a netlist naming an unknown cell fails} -body {
-    lassign [flow IRV_NETLIST [file join $cases unknown_cell.v]] status output
+    set channel [open [file join $root block bus_port_central.v] r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    set netlist [file join $scratch unknown_cell.v]
+    write_file $netlist [regsub {irv_inv_1(\s+inv_a2)} $text {irv_nand9\1}]
+    lassign [flow IRV_NETLIST $netlist] status output
     list $status [string match {*irv_nand9*} [fail_line $output]]
 } -result {1 1}
 

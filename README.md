@@ -25,7 +25,9 @@ The four up-converter candidates of the study are drawn in the same template, ea
 | irv_lsup_conv1  | X = A, converter-1 | 19    | 61.29      |
 | irv_lsup_conv2  | X = A, converter-2 | 19    | 61.29      |
 
-The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the datasheets and the bus-port block are listed as open rows in signoff/pending.
+The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the datasheets and the full bus port are listed as open rows in signoff/pending.
+
+The central bus port (block/bus_port_central.v, doc/block.rst) is the routed block of both cell sets until the full bus port exists. It routes clean up to 70 percent utilisation, and CI builds it there.
 
 irv_ebufn_2 drives Z from a NAND2 and a NOR2 onto a 4.0/0.40 PMOS and a 1.8/0.45 NMOS, so both output devices are off whenever TE_B is high.
 
@@ -43,6 +45,9 @@ Each view is built from a committed source into build/, which is never committed
 | Verilog     | char/verilog.tcl, from Liberty | build/verilog     | verilog/  |
 | sizes       | study/size.tcl (ngspice)     | study/sizes.csv     | generated |
 | study       | study/sweep.tcl (ngspice)    | study/*.csv         | generated |
+| block       | block/flow.tcl (OpenROAD), block/gds.tcl (Magic) | build/block/NAME | no |
+| block sweep | block/sweep.tcl              | block/sweep_central.csv | generated |
+| block picture | block/picture.py (KLayout) | doc/plots/bus_port_central.png | generated |
 
 After a layout change, `make lef` copies the rebuilt abstracts into lef/, because sign-off compares the committed LEF with the one just built. In the same way `make lib` characterises every cell at the three corners and copies the Liberty and Verilog into lib/ and verilog/, and `make lib-rewrite` writes them again from the last run's figures without simulating. The conventions of the Liberty files are given in doc/liberty.rst.
 
@@ -50,7 +55,7 @@ After a layout change, `make lef` copies the rebuilt abstracts into lef/, becaus
 
 Two commands are used:
 
-    make          # builds every view and the Liberty under build/, then runs signoff on the full cell set
+    make          # builds every view, the block and the Liberty under build/, then runs signoff on the full cell set
     make test     # the tcltest suites, then the CI order below
 
 `make test` runs the stages below in order, each only if the ones before it passed, and then prints signoff/pending. It prints the time of each stage and fails when a stage fails. CI calls it through .ci/run, which installs the Debian packages it needs first.
@@ -60,8 +65,11 @@ Two commands are used:
 | unit       | `tclsh tests/all.tcl`                                                                      |
 | views      | `make views` (schematic netlists, GDS and LEF of every cell and candidate)                 |
 | pin_access | `make pin-access` (block/pin_access.tcl in OpenROAD on the kit's tracks)                   |
+| block_logic | `make block-logic` (the central block's Icarus testbench)                                 |
+| block      | `make block block-above` (flow and GDS of the central block at 70 percent and of the odd-row case, then the point at 75 percent, which must not be clean) |
 | char       | `make char` (signoff extract of the cells, char/char.tcl and char/verilog.tcl)             |
 | central    | `signoff run signoff/irv.toml -D set=central --only drawn,models`                          |
+| odd_rows   | `signoff run signoff/irv.toml -D set=central -D block=bus_port_central_odd -D point=-odd --only routed` |
 | study      | `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original`       |
 | decks      | `make decks` (signoff extract of the candidates and cells, then `tclsh tests/all.tcl tests/decks`) |
 | whole      | `signoff run signoff/irv.toml`                                                             |
@@ -82,6 +90,8 @@ The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/ru
 
 Against the 60 minutes that CI may take, these stages use under 7 minutes. The block flow is not built yet, and the plan's estimate of its time stands until it is.
 
+The block has targets of its own. `make block-run BLOCK=NAME UTIL=N` (or `FIXED=LIST`) runs one block through the flow and Magic into build/block/NAME, `make block-sweep` writes block/sweep_central.csv (about a minute on 8 cores, not in CI), and `make block-picture` writes the picture of doc/block.rst with the KLayout Python in PYTHON_EXE.
+
 The study has targets of its own, which take minutes of every core and do not run in CI:
 
     make size              # sizes the candidates' latches (study/size.tcl), writes study/sizes.csv
@@ -92,7 +102,7 @@ The study has targets of its own, which take minutes of every core and do not ru
 
 ## 4. Sign-off
 
-The project needs the command `signoff`, which is installed with the machine. It is configured by signoff/irv.toml, which includes the locked specification signoff/irv.limits.toml and one cell set (signoff/set-central.toml, signoff/set-full.toml or signoff/set-study.toml, chosen with `-D set=central`, `-D set=full` or `-D set=study`). Each set writes its report under build/signoff/irv-SET. The last line of a run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs the command `signoff`, which is installed with the machine. It is configured by signoff/irv.toml, which includes the locked specification signoff/irv.limits.toml and one cell set (signoff/set-central.toml, signoff/set-full.toml or signoff/set-study.toml, chosen with `-D set=central`, `-D set=full` or `-D set=study`). Each set writes its report under build/signoff/irv-SET, and the variable point adds a suffix so that parallel runs keep apart (the sweep's points and the odd-row case). The variable block names the routed block under build/block. The last line of a run gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 ## 5. Tools
 
