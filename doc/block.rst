@@ -86,7 +86,7 @@ The signal pins are placed by place_pins on Metal3 and Metal4, and OpenROAD rout
    total     321.18
    ========  ===========
 
-The detailed router reported 0 violations. Magic (block/gds.tcl) reads the cells' GDS read-only, then the tech LEF and the DEF, and writes build/block/bus_port_central/final.gds. ``signoff run signoff/irv.toml -D set=central --only routed`` at commit 064c498 passed routed: the block holds every row cell as now drawn, the kit's KLayout deck found no violation, and LVS matched 106 devices, which include the body of every converter's VDDL PMOS. The block's timing, antennas and density are not checked by that run, and the flow does not check antennas either.
+The detailed router reported 0 violations. Magic (block/gds.tcl) reads the cells' GDS read-only, then the tech LEF and the DEF, and writes build/block/bus_port_central/final.gds. ``signoff run signoff/irv.toml -D set=central --only routed -v`` at commit 1c88608 passed routed: the block holds every row cell as now drawn, the kit's KLayout deck found no violation, and LVS matched 106 devices, which include the body of every converter's VDDL PMOS. The block's timing, antennas and density are not checked by that run, and the flow does not check antennas either.
 
 The odd-row case (block/bus_port_central_odd.place) is the same netlist in a core of exactly three rows of 120 sites, set directly and not from a utilisation. Its top row is R0, so its NWell meets no row above, and lsup_a0 and lsup_a1 are fixed abutted in that row between its first two taps, at 1.92 and 13.92 um from the row's left end. The rest is placed by the flow. It routes with 0 violations and passes routed in CI (``signoff run signoff/irv.toml -D set=central -D block=bus_port_central_odd -D point=-odd --only routed``).
 
@@ -126,7 +126,7 @@ The highest clean utilisation of the central block is 70 percent, and the centra
 7. Flow steps
 =============
 
-Every step of the flow prints its time, and a step that fails stops the flow with the tool's error line and its count. The times below are those of the central block at 70 percent from ``make block`` at commit 064c498 on this machine. ``make block-run`` of the same block, OpenROAD and Magic together, took 2.1 s.
+Every step of the flow prints its time, and a step that fails stops the flow with the tool's error line and its count. The times below are those of the central block at 70 percent in the block stage of the CI run of commit 1c88608 on 2 cores. ``make block-run`` of the same block, OpenROAD and Magic together, took 2.1 s on this machine.
 
 .. table:: Flow step times of bus_port_central at 70 percent
 
@@ -142,8 +142,8 @@ Every step of the flow prints its time, and a step that fails stops the flow wit
    pins            0.00      a pin cannot be placed
    place           0.01      placement is not legal (with the overlap count)
    vddl_vias       0.00      a VDDL pin has no stripe across it, or vias and pins differ
-   global_route    0.11      global routing fails
-   detailed_route  1.01      any route violation remains (with the count)
+   global_route    0.09      global routing fails
+   detailed_route  0.74      any route violation remains (with the count)
    fill            0.00      a row is not covered from end to end
    connections     0.00      a pin has no net, a supply pin is on another net, or a
                              signal net is unrouted

@@ -74,21 +74,32 @@ Two commands are used:
 | decks      | `make decks` (signoff extract of the candidates and cells, then `tclsh tests/all.tcl tests/decks`) |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
-The stage times below were measured with `taskset -c 0,1 env CI=true bash .ci/run` on a clean clone of commit 3c31718 with an empty HOME, so on 2 cores. The char stage characterises the five cells at three corners (30 ngspice processes). The whole run holds the spec rows of irv_lsup_1 and irv_ebufn_2 (180 sampled contention runs among them) and four planted faults.
+The stage times below were measured with `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 1c88608 with a copy of the shared lock beside it, so on 2 cores. The char stage characterises the five cells at three corners (30 ngspice processes). The block stage runs the flow and Magic on the central block and the odd-row case and then the point at 75 percent, which stops in placement. The whole run holds the spec rows of irv_lsup_1 and irv_ebufn_2 (180 sampled contention runs among them), the routed central block and five planted faults.
 
-| stage      | time (s) |
-|------------|----------|
-| unit       | 60.2     |
-| views      | 2.5      |
-| pin_access | 1.9      |
-| char       | 82.9     |
-| central    | 30.6     |
-| study      | 29.2     |
-| decks      | 27.3     |
-| whole      | 146.5    |
-| sum        | 381.1    |
+| stage       | time (s) |
+|-------------|----------|
+| unit        | 73.4     |
+| views       | 2.6      |
+| pin_access  | 1.7      |
+| block_logic | 0.0      |
+| block       | 3.8      |
+| char        | 90.5     |
+| central     | 42.2     |
+| odd_rows    | 13.4     |
+| study       | 30.9     |
+| decks       | 31.8     |
+| whole       | 150.9    |
+| sum         | 441.2    |
 
-Against the 60 minutes that CI may take, these stages use under 7 minutes. The block flow is not built yet, and the plan's estimate of its time stands until it is.
+Against the 60 minutes that CI may take, these stages use under 8 minutes, 7 min 21 s from start to end. The flow steps of the central block in the same run are given below. Every other step took under 0.01 s.
+
+| flow step      | time (s) |
+|----------------|----------|
+| read           | 0.01     |
+| power          | 0.01     |
+| place          | 0.01     |
+| global_route   | 0.09     |
+| detailed_route | 0.74     |
 
 The block has targets of its own. `make block-run BLOCK=NAME UTIL=N` (or `FIXED=LIST`) runs one block through the flow and Magic into build/block/NAME, `make block-sweep` writes block/sweep_central.csv (about a minute on 8 cores, not in CI), and `make block-picture` writes the picture of doc/block.rst with the KLayout Python in PYTHON_EXE.
 
