@@ -12,10 +12,10 @@ The findings below come from the review of the plan that preceded design work. E
    ====  =====================================================  ========  ================================================  ==================================================
    id    failing case                                           severity  fix                                               covered by
    ====  =====================================================  ========  ================================================  ==================================================
-   R1    A VDDL island reaching y = 4.92 leaves no room for a   high      Island top at 4.08 or below, VDDH strip from      The fixed odd-row case bus_port_central_odd (two
-         VDDH strip, so every converter cuts the row's well.              5.88 to 6.72 over it, tap pitch 30 or less.       irv_lsup_1 abutted in the unflipped top row of a
-         Two abutted converters in the top row of an odd-row              irv::vddl_island and irv::wells draw this and     three-row core), which passes routed in the CI
-         core leave a well piece with no tie (LU.a, routed                refuse an island above 4.08.                      stage odd_rows, and the routed check of every
+   R1    A VDDL island reaching y = 4.92 leaves no room for a   high      Island top at 3.40 or below and a VDDH strip      The fixed odd-row case bus_port_central_odd (two
+         VDDH strip, so every converter cuts the row's well.              from 5.20 to 6.72 over it (T2), tap pitch 30 or   irv_lsup_1 abutted in the unflipped top row of a
+         Two abutted converters in the top row of an odd-row              less. irv::vddl_island and irv::wells draw this   three-row core), which passes routed in the CI
+         core leave a well piece with no tie (LU.a, routed                and refuse an island above 3.40.                  stage odd_rows, and the routed check of every
          LVS).                                                                                                              clean point of the sweep (doc/block.rst section
                                                                                                                             6). The template limits are in
                                                                                                                             tests/template.test.
