@@ -2,7 +2,7 @@
 # Makefile             Irvane views, tests and sign-off
 # ------------------------------------------------------------------------------
 
-CELLS      := irv_inv_1 irv_tap irv_fill_1 irv_lsup_1 irv_ebufn_2
+CELLS      := irv_inv_1 irv_tap irv_fill_1 irv_lsup_1 irv_ebufn_2 irv_inv_4 irv_buf_2 irv_mux2_1 irv_tiehi irv_tielo
 CANDIDATES := irv_lsup_dcvs irv_lsup_ccdcvs irv_lsup_conv1 irv_lsup_conv2
 BUILD      := build
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

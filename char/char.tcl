@@ -399,16 +399,53 @@ proc char::pins_deck {cell corner} {
 # rail by 10 percent.
 
 proc char::arc_name {arc} {
-    lassign $arc from to type
-    return "${from}_${to}_$type"
+    lassign $arc from to type sense side when
+    set name "${from}_${to}_$type"
+    if {$when ne ""} {
+        append name _[string tolower [state_name $side]]
+    }
+    return $name
+}
+
+# The when condition of an arc, or "" for an arc that holds in every state
+proc char::arc_when {arc} {
+    lassign $arc from to type sense side when
+    switch -- $when {
+        ""      { return "" }
+        when    {}
+        default { error "arc [arc_name $arc] has '$when' where only when may stand" }
+    }
+    dict for {pin value} $side {
+        if {$value ni {0 1}} {
+            error "arc [arc_name $arc] is written with a when condition, so $pin must be 0 or 1, not '$value'"
+        }
+    }
+    when_text $side
 }
 
 # Instances of an arc job: {suffix held_inputs output_start edge}, where edge
-# is the output edge measured in the instance (both for combinational).
+# is the output edge measured in the instance (both for combinational). A
+# combinational arc takes one instance for each state of its side inputs at x.
 proc char::arc_instances {cell arc} {
     lassign $arc from to type sense side
     if {$type eq "combinational"} {
-        return [list [list "" $side "" both]]
+        set fixed {}
+        set free {}
+        dict for {pin value} $side {
+            switch -- $value {
+                0 - 1   { dict set fixed $pin $value }
+                x       { lappend free $pin }
+                default { error "arc [arc_name $arc] of $cell holds $pin at '$value', not 0, 1 or x" }
+            }
+        }
+        if {![llength $free]} {
+            return [list [list "" $side "" both]]
+        }
+        set instances {}
+        foreach state [combinations $free] {
+            lappend instances [list _[string tolower [state_name $state]] [dict merge $fixed $state] "" both]
+        }
+        return $instances
     }
     set output [dict get [cells::get $cell outputs] $to]
     set data [dict get $output function]
@@ -539,6 +576,8 @@ proc char::point_lines {cell corner arc slew load i j} {
         }
     }
 
+    # Instances of a combinational arc measure the same edges, so their
+    # measures and figures carry the instance's suffix.
     foreach measure $measured {
         lassign $measure edge index suffix
         lassign [lindex $windows $index] w0 w1
@@ -546,6 +585,8 @@ proc char::point_lines {cell corner arc slew load i j} {
         set trig [expr {$end > $start ? "rise" : "fall"}]
         set out [node $to]$suffix
         set td "td=[number $w0]n"
+        set tag [expr {$type eq "combinational" ? $suffix : ""}]
+        set label $key$tag
         if {$type eq "three_state_disable"} {
             set first [expr {$edge eq "rise" ? $leave_share * $vdd : (1 - $leave_share) * $vdd}]
             set second [expr {$edge eq "rise" ? $transition_share * $vdd : (1 - $transition_share) * $vdd}]
@@ -556,28 +597,30 @@ proc char::point_lines {cell corner arc slew load i j} {
                 "echo \"$key $edge slew = \$&s_$edge\""
             continue
         }
+        set d d_$edge$tag
+        set s s_$edge$tag
         lappend lines \
-            "meas tran d_$edge trig v([node $from]) val=$in_mid $trig=1 $td targ v($out) val=[number [expr {$vdd / 2.0}]] $edge=1 $td"
+            "meas tran $d trig v([node $from]) val=$in_mid $trig=1 $td targ v($out) val=[number [expr {$vdd / 2.0}]] $edge=1 $td"
         if {$edge eq "rise"} {
-            lappend lines "meas tran s_$edge trig v($out) val=[number [expr {0.2 * $vdd}]] rise=1 $td targ v($out) val=[number [expr {0.8 * $vdd}]] rise=1 $td"
+            lappend lines "meas tran $s trig v($out) val=[number [expr {0.2 * $vdd}]] rise=1 $td targ v($out) val=[number [expr {0.8 * $vdd}]] rise=1 $td"
         } else {
-            lappend lines "meas tran s_$edge trig v($out) val=[number [expr {0.8 * $vdd}]] fall=1 $td targ v($out) val=[number [expr {0.2 * $vdd}]] fall=1 $td"
+            lappend lines "meas tran $s trig v($out) val=[number [expr {0.8 * $vdd}]] fall=1 $td targ v($out) val=[number [expr {0.2 * $vdd}]] fall=1 $td"
         }
         lappend lines \
-            "meas tran end_$edge find v($out) at=[number $w1]n" \
-            "echo \"$key $edge delay = \$&d_$edge\"" \
-            "echo \"$key $edge slew = \$&s_$edge\"" \
-            "echo \"$key $edge end = \$&end_$edge\""
+            "meas tran end_$edge$tag find v($out) at=[number $w1]n" \
+            "echo \"$label $edge delay = \$&$d\"" \
+            "echo \"$label $edge slew = \$&$s\"" \
+            "echo \"$label $edge end = \$&end_$edge$tag\""
         foreach feed [feeds $cell] {
             lassign $feed supply source
             set source $source$suffix
             lappend lines \
                 "meas tran q_${edge}_$source integ i($source) from=[number $w0]n to=[number $w1]n" \
                 "meas tran i_${edge}_$source find i($source) at=[number $w1]n" \
-                "echo \"$key $edge charge $supply = \$&q_${edge}_$source\"" \
-                "echo \"$key $edge current $supply = \$&i_${edge}_$source\""
+                "echo \"$label $edge charge $supply = \$&q_${edge}_$source\"" \
+                "echo \"$label $edge current $supply = \$&i_${edge}_$source\""
         }
-        lappend lines "echo \"$key $edge window = [number [expr {($w1 - $w0) * 1e-9}]]\""
+        lappend lines "echo \"$label $edge window = [number [expr {($w1 - $w0) * 1e-9}]]\""
     }
     return $lines
 }
@@ -685,50 +728,66 @@ proc char::pin_figures {cell corner values path} {
 # and, on the edge that charges the load, the load's C VDDH^2.
 proc char::arc_figures {cell corner arc slews loads values path} {
     lassign $arc from to type
-    set vdd [dict get $corner vdd]
+    set tags {""}
+    if {$type eq "combinational"} {
+        set tags [lmap instance [arc_instances $cell $arc] {lindex $instance 0}]
+    }
     set figures {}
-    set settled [expr {$char::settled_share * $vdd}]
     for {set i 0} {$i < [llength $slews]} {incr i} {
         for {set j 0} {$j < [llength $loads]} {incr j} {
-            set key p${i}_$j
             foreach edge {rise fall} {
-                set delay [need $values "$key $edge delay" $path]
-                if {$delay <= 0} {
-                    error "$path: point $key $edge delay is $delay s"
+                set worst {}
+                foreach tag $tags {
+                    set found [edge_figures $cell $corner $type p${i}_$j$tag $edge [lindex $loads $j] $values $path]
+                    if {![dict size $worst] || [dict get $found delay] > [dict get $worst delay]} {
+                        set worst $found
+                    }
                 }
-                dict lappend figures delay_$edge [expr {$delay * 1e9}]
-                set slew [need $values "$key $edge slew" $path]
-                if {$slew <= 0} {
-                    error "$path: point $key $edge slew is $slew s"
+                dict for {name value} $worst {
+                    dict lappend figures ${name}_$edge $value
                 }
-                if {$type eq "three_state_disable"} {
-                    dict lappend figures slew_$edge [expr {$slew * 1e9}]
-                    continue
-                }
-                set end [need $values "$key $edge end" $path]
-                set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
-                if {abs($end - $rail) > $settled} {
-                    error "$path: point $key $edge ends at [number $end] V, not settled to [number $rail] V"
-                }
-                dict lappend figures slew_$edge [expr {$slew * 1e9}]
-
-                set window [need $values "$key $edge window" $path]
-                set energy 0.0
-                foreach feed [feeds $cell] {
-                    lassign $feed supply - level_key
-                    set volts [dict get $corner $level_key]
-                    set charge [need $values "$key $edge charge $supply" $path]
-                    set current [need $values "$key $edge current $supply" $path]
-                    set energy [expr {$energy - ($charge - $current * $window) * $volts}]
-                }
-                if {$edge eq "rise"} {
-                    set energy [expr {$energy - [lindex $loads $j] * 1e-12 * $vdd * $vdd}]
-                }
-                dict lappend figures energy_$edge [expr {$energy * 1e12}]
             }
         }
     }
     return $figures
+}
+
+# Delay and slew in ns, and internal energy in pJ, of one edge of one point
+proc char::edge_figures {cell corner type key edge load values path} {
+    set vdd [dict get $corner vdd]
+    set settled [expr {$char::settled_share * $vdd}]
+    set delay [need $values "$key $edge delay" $path]
+    if {$delay <= 0} {
+        error "$path: point $key $edge delay is $delay s"
+    }
+    set slew [need $values "$key $edge slew" $path]
+    if {$slew <= 0} {
+        error "$path: point $key $edge slew is $slew s"
+    }
+    set found [dict create delay [expr {$delay * 1e9}] slew [expr {$slew * 1e9}]]
+    if {$type eq "three_state_disable"} {
+        return $found
+    }
+    set end [need $values "$key $edge end" $path]
+    set rail [expr {$edge eq "rise" ? $vdd : 0.0}]
+    if {abs($end - $rail) > $settled} {
+        error "$path: point $key $edge ends at [number $end] V, not settled to [number $rail] V"
+    }
+
+    set window [need $values "$key $edge window" $path]
+    set energy 0.0
+    foreach feed [feeds $cell] {
+        lassign $feed supply - level_key
+        set volts [dict get $corner $level_key]
+        set charge [need $values "$key $edge charge $supply" $path]
+        set current [need $values "$key $edge current $supply" $path]
+        set energy [expr {$energy - ($charge - $current * $window) * $volts}]
+    }
+    if {$edge eq "rise"} {
+        set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+    }
+    dict set found energy [expr {$energy * 1e12}]
+    return $found
 }
 
 # ------------------------------------------------------------------------------
@@ -863,7 +922,12 @@ proc char::cell_text {cell corner data} {
             lappend lines "      three_state : \"[dict get $output three_state]\";" \
                 "      capacitance : [format %.6f [dict get $cap mean]];"
         }
-        lappend lines "      max_capacitance : [format %.6f [lindex $loads end]];"
+        set driven [lsearch -all -inline -index 1 -exact [cells::get $cell arcs] $pin]
+        if {[llength $driven]} {
+            lappend lines "      max_capacitance : [format %.6f [lindex $loads end]];"
+        } elseif {[dict get $output function] ni {0 1}} {
+            error "$cell: output $pin has no arc and no constant function"
+        }
         foreach arc [cells::get $cell arcs] {
             lassign $arc from to type sense side
             if {$to ne $pin} {
@@ -872,6 +936,10 @@ proc char::cell_text {cell corner data} {
             set figures [dict get $data arcs [arc_name $arc]]
             lappend lines "      timing () \{" "        related_pin : \"$from\";" \
                 "        timing_sense : $sense;" "        timing_type : $type;"
+            set when [arc_when $arc]
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
             foreach {table key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
                 if {![dict exists $figures $key]} {
                     continue
@@ -886,7 +954,12 @@ proc char::cell_text {cell corner data} {
                 continue
             }
             set figures [dict get $data arcs [arc_name $arc]]
-            lappend lines "      internal_power () \{" "        related_pin : \"$from\";" \
+            lappend lines "      internal_power () \{" "        related_pin : \"$from\";"
+            set when [arc_when $arc]
+            if {$when ne ""} {
+                lappend lines "        when : \"$when\";"
+            }
+            lappend lines \
                 [table_text 8 rise_power energy_template [dict get $data slews] $loads [dict get $figures energy_rise] %.6f] \
                 [table_text 8 fall_power energy_template [dict get $data slews] $loads [dict get $figures energy_fall] %.6f] \
                 "      \}"

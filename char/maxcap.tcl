@@ -116,6 +116,14 @@ proc maxcap::check {typical_path paths} {
                 if {[liberty::attribute $pin direction] ne "output"} {
                     continue
                 }
+
+                # A tie's output has a constant function and no arc, so no load limit
+                if {[liberty::has $pin function] && [string trim [liberty::attribute $pin function]] in {0 1}} {
+                    if {[llength [load_axes $pin]]} {
+                        liberty::fail $pin "has a constant function and tables with a load axis"
+                    }
+                    continue
+                }
                 set limit [limit $input $name]
                 set where "$name pin [liberty::name $pin]"
                 set value [liberty::attribute $pin max_capacitance]

@@ -11,6 +11,11 @@ namespace eval verilog {
     variable usage {usage: tclsh char/verilog.tcl LIBERTY OUTDIR}
     variable descriptions {
         irv_inv_1       "Inverter, 1x drive, 3.3 V row"
+        irv_inv_4       "Inverter, 4x drive, 3.3 V row"
+        irv_buf_2       "Buffer, 2x drive, 3.3 V row"
+        irv_mux2_1      "Two-input multiplexer, 1x drive, 3.3 V row"
+        irv_tiehi       "Tie to logic 1 through a gate"
+        irv_tielo       "Tie to logic 0 through a gate"
         irv_lsup_1      "Level up-converter, VDDL to VDDH, 1x drive"
         irv_tap         "Well and substrate ties, no logic"
         irv_fill_1      "Filler, one site, no logic"
@@ -35,7 +40,7 @@ proc verilog::literal {pin attribute inputs} {
     set text [liberty::attribute $pin $attribute]
     set bare [string map {" " "" "\t" ""} $text]
     if {![regexp {^(!?)(\w+|\(\w+\))('?)$} $bare -> bang name prime] || ($bang ne "" && $prime ne "")} {
-        liberty::fail $pin "has $attribute \"$text\", and only a buffer or inverter function is handled (a mux2 is still to come)"
+        liberty::fail $pin "has $attribute \"$text\", and only a buffer or inverter function is handled here"
     }
     set name [string trim $name ()]
     if {$name ni $inputs} {
@@ -44,8 +49,93 @@ proc verilog::literal {pin attribute inputs} {
     list $name [expr {$bang ne "" || $prime ne ""}]
 }
 
+# Liberty function text as a Verilog expression. Liberty inverts first (!
+# and postfix '), then takes ^, then & or *, then | or +, and its xor binds
+# tighter than Verilog's, so an xor of several terms is put in parentheses.
+proc verilog::expression {group attribute text inputs} {
+    set tokens [regexp -all -inline {[A-Za-z_]\w*|[01]|[!'&*|+^()]|\S} $text]
+    set position 0
+    set result [expression_or $group $attribute $text $tokens position $inputs]
+    if {$position < [llength $tokens]} {
+        liberty::fail $group "has $attribute \"$text\", which cannot be read past '[lindex $tokens $position]'"
+    }
+    return $result
+}
+
+proc verilog::expression_or {group attribute text tokens positionName inputs} {
+    upvar 1 $positionName position
+    set terms [list [expression_and $group $attribute $text $tokens position $inputs]]
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        lappend terms [expression_and $group $attribute $text $tokens position $inputs]
+    }
+    join $terms " | "
+}
+
+proc verilog::expression_and {group attribute text tokens positionName inputs} {
+    upvar 1 $positionName position
+    set factors [list [expression_xor $group $attribute $text $tokens position $inputs]]
+    while {[lindex $tokens $position] in {& *}} {
+        incr position
+        lappend factors [expression_xor $group $attribute $text $tokens position $inputs]
+    }
+    join $factors " & "
+}
+
+proc verilog::expression_xor {group attribute text tokens positionName inputs} {
+    upvar 1 $positionName position
+    set factors [list [expression_factor $group $attribute $text $tokens position $inputs]]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        lappend factors [expression_factor $group $attribute $text $tokens position $inputs]
+    }
+    if {[llength $factors] == 1} {
+        return [lindex $factors 0]
+    }
+    return "([join $factors { ^ }])"
+}
+
+proc verilog::expression_factor {group attribute text tokens positionName inputs} {
+    upvar 1 $positionName position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        return "~[expression_factor $group $attribute $text $tokens position $inputs]"
+    }
+    if {$token eq "("} {
+        set inner [expression_or $group $attribute $text $tokens position $inputs]
+        if {[lindex $tokens $position] ne ")"} {
+            liberty::fail $group "has $attribute \"$text\", with a parenthesis never closed"
+        }
+        incr position
+        set factor "($inner)"
+    } elseif {$token in {0 1}} {
+        set factor "1'b$token"
+    } elseif {[regexp {^[A-Za-z_]\w*$} $token]} {
+        if {$token ni $inputs} {
+            liberty::fail $group "has $attribute \"$text\", and $token is no input pin of the cell"
+        }
+        set factor $token
+    } else {
+        liberty::fail $group "has $attribute \"$text\", which cannot be read at '$token'"
+    }
+    while {[lindex $tokens $position] eq "'"} {
+        incr position
+        set factor "~$factor"
+    }
+    return $factor
+}
+
+# A buffer or inverter becomes a gate primitive, any other function a
+# continuous assignment, which Icarus times by the specify paths as well.
 proc verilog::primitive {pin inputs} {
     set output [liberty::name $pin]
+    set function [liberty::attribute $pin function]
+    set bare [string map {" " "" "\t" ""} $function]
+    set single [expr {[regexp {^!?(\w+|\(\w+\))'?$} $bare] && $bare ni {0 1}}]
+    if {!$single && ![liberty::has $pin three_state]} {
+        return "assign $output = [expression $pin function $function $inputs];"
+    }
     lassign [literal $pin function $inputs] input inverted
     if {![liberty::has $pin three_state]} {
         return "[expr {$inverted ? "not" : "buf"}] ($output, $input);"
@@ -74,7 +164,7 @@ proc verilog::delay {timing name scale} {
     format %.3f [expr {[lindex [dict get $table values] $middle $middle] * $scale}]
 }
 
-# Specify paths of one output, one per related pin
+# Specify paths of one output, one per related pin and when condition
 proc verilog::paths {pin inputs scale} {
     set output [liberty::name $pin]
     set arcs {}
@@ -84,14 +174,21 @@ proc verilog::paths {pin inputs scale} {
         if {$type ni {combinational three_state_enable three_state_disable}} {
             liberty::fail $timing "has timing_type $type, which is not handled"
         }
+        set when ""
+        if {[dict exists $arc when]} {
+            set when [dict get $arc when]
+            if {$type ne "combinational"} {
+                liberty::fail $timing "is a $type arc with a when condition, which is not handled"
+            }
+        }
         foreach related [dict get $arc related_pin] {
             if {$related ni $inputs} {
                 liberty::fail $timing "has related_pin $related, which is no input pin of the cell"
             }
-            if {[dict exists $arcs $related $type]} {
-                liberty::fail $timing "is a second $type arc from $related, and arcs split by when are not handled"
+            if {[dict exists $arcs $related $type $when]} {
+                liberty::fail $timing "is a second $type arc from $related[expr {$when eq "" ? "" : " when $when"}]"
             }
-            dict set arcs $related $type $timing
+            dict set arcs $related $type $when $timing
         }
     }
 
@@ -99,11 +196,22 @@ proc verilog::paths {pin inputs scale} {
     dict for {related types} $arcs {
         set kinds [lsort [dict keys $types]]
         if {$kinds eq "combinational"} {
-            set timing [dict get $types combinational]
-            set delays [list [delay $timing cell_rise $scale] [delay $timing cell_fall $scale]]
+            set conditions [dict get $types combinational]
+            if {[dict size $conditions] > 1 && [dict exists $conditions ""]} {
+                liberty::fail $pin "has arcs from $related with and without a when condition, which is not handled"
+            }
+            dict for {when timing} $conditions {
+                set delays [list [delay $timing cell_rise $scale] [delay $timing cell_fall $scale]]
+                set condition ""
+                if {$when ne ""} {
+                    set condition "if ([expression $timing when $when $inputs]) "
+                }
+                lappend lines "${condition}($related => $output) = ([join $delays {, }]);"
+            }
+            continue
         } elseif {$kinds eq {three_state_disable three_state_enable}} {
-            set enable [dict get $types three_state_enable]
-            set disable [dict get $types three_state_disable]
+            set enable [dict get $types three_state_enable ""]
+            set disable [dict get $types three_state_disable ""]
             set rise_from_z [delay $enable cell_rise $scale]
             set fall_from_z [delay $enable cell_fall $scale]
             set low_to_z [delay $disable cell_rise $scale]

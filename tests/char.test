@@ -502,6 +502,122 @@ test char-6.6 {-sets central writes the central files only} -body {
 } -result {0 1}
 
 # ------------------------------------------------------------------------------
+# Side states, when conditions and ties
+# ------------------------------------------------------------------------------
+
+# Log values of one point of the multiplexer's A0 arc, one instance for each
+# state of A1, each given as rise delay, rise slew, fall delay, fall slew
+proc mux_point {low high} {
+    set values {}
+    foreach tag {_a10 _a11} figures [list $low $high] {
+        lassign $figures rise_delay rise_slew fall_delay fall_slew
+        dict set values "p0_0$tag rise delay" $rise_delay
+        dict set values "p0_0$tag rise slew" $rise_slew
+        dict set values "p0_0$tag fall delay" $fall_delay
+        dict set values "p0_0$tag fall slew" $fall_slew
+        foreach edge {rise fall} end {3.3 0} {
+            dict set values "p0_0$tag $edge end" $end
+            dict set values "p0_0$tag $edge charge VDDH" -2e-14
+            dict set values "p0_0$tag $edge current VDDH" -1e-12
+            dict set values "p0_0$tag $edge window" 6e-9
+        }
+    }
+    return $values
+}
+
+proc mux_figures {values} {
+    set figures [unit eval [list char::arc_figures irv_mux2_1 $::typical {A0 X combinational positive_unate {S 0 A1 x}} \
+        {0.05} {0.001} $values case.log]]
+    lmap key {delay_rise slew_rise delay_fall slew_fall} {format %.3f [dict get $figures $key]}
+}
+
+test char-8.1 {a side input at x takes the slower state for each edge, with its slew, in either order} -body {
+    list [mux_figures [mux_point {3e-10 7e-11 1e-10 4e-11} {1e-10 4e-11 2e-10 6e-11}]] \
+        [mux_figures [mux_point {1e-10 4e-11 2e-10 6e-11} {3e-10 7e-11 1e-10 4e-11}]]
+} -result {{0.300 0.070 0.200 0.060} {0.300 0.070 0.200 0.060}}
+
+test char-8.2 {the faster state must settle as well} -body {
+    set values [dict replace [mux_point {3e-10 7e-11 1e-10 4e-11} {1e-10 4e-11 2e-10 6e-11}] {p0_0_a11 rise end} 1.6]
+    catch {mux_figures $values} message
+    set message
+} -result {case.log: point p0_0_a11 rise ends at 1.6 V, not settled to 3.3 V}
+
+test char-8.3 {a side input at x gives one instance for each of its states, a fixed side one} -body {
+    unit eval {
+        list [lmap instance [char::arc_instances irv_mux2_1 {A0 X combinational positive_unate {S 0 A1 x}}] {lrange $instance 0 1}] \
+            [lmap instance [char::arc_instances irv_mux2_1 {S X combinational positive_unate {A0 0 A1 1} when}] {lrange $instance 0 1}] \
+            [llength [char::arc_instances irv_mux2_1 {S X combinational positive_unate {A0 x A1 x}}]]
+    }
+} -result {{{_a10 {S 0 A1 0}} {_a11 {S 0 A1 1}}} {{{} {A0 0 A1 1}}} 4}
+
+test char-8.4 {a side value other than 0, 1 or x, an x under when, or a word other than when fails} -body {
+    unit eval {
+        lmap arc {
+            {A0 X combinational positive_unate {S 0 A1 2}}
+            {S X combinational positive_unate {A0 x A1 1} when}
+            {S X combinational positive_unate {A0 0 A1 1} whenever}
+        } {
+            catch {char::arc_instances irv_mux2_1 $arc; char::arc_when $arc} message
+            set message
+        }
+    }
+} -result {{arc A0_X_combinational of irv_mux2_1 holds A1 at '2', not 0, 1 or x} {arc S_X_combinational_a0x_a11 is written with a when condition, so A0 must be 0 or 1, not 'x'} {arc S_X_combinational_a00_a11 has 'whenever' where only when may stand}}
+
+# Related pin, sense, when and first cell_rise entry of each timing group of a cell
+proc timing_groups {text cell} {
+    set lines [lmap line [split $text \n] {string trim $line}]
+    set start [lsearch -exact $lines "cell ($cell) \{"]
+    set groups {}
+    set index $start
+    while {[set index [lsearch -exact -start [expr {$index + 1}] $lines "timing () \{"]] >= 0} {
+        set found [dict create when none]
+        foreach line [lrange $lines $index+1 $index+4] {
+            if {[regexp {^(related_pin|timing_sense|when) : "?([^";]*)"?;$} $line -> key value]} {
+                dict set found $key $value
+            }
+        }
+        set rise [lsearch -start $index $lines "cell_rise (*"]
+        regexp {"([^,"]+)} [lindex $lines $rise+4] -> first
+        lappend groups [list [dict get $found related_pin] [dict get $found timing_sense] [dict get $found when] $first]
+        if {[llength $groups] > 20} {
+            break
+        }
+    }
+    return $groups
+}
+
+test char-8.5 {the multiplexer's S arcs carry their when conditions and their own tables} -body {
+    lassign [char_run {
+        {*irv_mux2_1 S_X_combinational_a00_a11 at typ_*} {normal {* rise delay} 3e-10}
+        {*irv_mux2_1 S_X_combinational_a01_a10 at typ_*} {normal {* rise delay} 5e-10}
+    } [list -corners $typ]] status output libs
+    set text [dict get $libs irv_$typ.lib]
+    set mux [string range $text [string first "cell (irv_mux2_1)" $text] [string first "cell (irv_tiehi)" $text]]
+    list $status [timing_groups $mux irv_mux2_1]
+} -result {0 {{A0 positive_unate none 0.1000} {A1 positive_unate none 0.1000} {S positive_unate !A0&A1 0.3000} {S negative_unate A0&!A1 0.5000}}}
+
+test char-8.6 {a tie's output has its function, no load limit, and the cell one leakage figure} -body {
+    lassign [char_run {} [list -corners $typ]] status output libs
+    set text [dict get $libs irv_$typ.lib]
+    set lines [split $text \n]
+    set start [lsearch -exact $lines "  cell (irv_tiehi) \{"]
+    set end [lsearch -exact -start $start $lines "  \}"]
+    set cell [lmap line [lrange $lines $start $end] {string trim $line}]
+    list $status [join [pin_lines $text irv_tiehi L_HI *] |] [lsearch -all -inline -glob $cell *leakage*]
+} -result {0 {pin (L_HI) {|direction : output;|related_power_pin : VDDH;|related_ground_pin : VSS;|function : "1";|}} {{cell_leakage_power : 3.3000;}}}
+
+test char-8.7 {an output with no arc and no constant function fails} -body {
+    unit eval [list apply {{corner} {
+        set saved $cells::table
+        dict set cells::table irv_tiehi outputs L_HI function L
+        set data [dict create pins {leak {all 1.0}} loads {0 0 0 0 0} slews {0.05 0.15 0.4 1.0 2.5} arcs {}]
+        set status [catch {char::cell_text irv_tiehi $corner $data} message]
+        set cells::table $saved
+        list $status $message
+    }} $typical]
+} -result {1 {irv_tiehi: output L_HI has no arc and no constant function}}
+
+# ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
 

@@ -99,7 +99,7 @@ test maxcap-1.7 {capacitive_load_unit in fF is taken} -body {
 # Check on hand cases
 # ------------------------------------------------------------------------------
 
-test maxcap-2.1 {the hand case meets the rule} -body {
+test maxcap-2.1 {the hand case meets the rule, and its tie has no limit} -body {
     faults $case [list $case $case]
 } -result {}
 
@@ -170,6 +170,22 @@ test maxcap-3.7 {a library with no output pin fails} -body {
 test maxcap-3.8 {a garbled capacitance fails} -body {
     maxcap::check [variant {capacitance : 0\.0031 ;} {capacitance : 3.1f ;}] [list $case]
 } -returnCodes error -match glob -result {*variant-*.lib:*: cell irv_inv_1 pin A has capacitance 3.1f, not a number}
+
+test maxcap-3.9 {an output that is not constant is checked, even in a cell named as a tie} -body {
+    list [catch {maxcap::check $case [list [variant {function : "1" ;} {function : "L" ;}]]} message] $message
+} -result {1 {irv_tiehi has no drive strength after its last underscore}}
+
+test maxcap-3.10 {a constant output with a timing table fails} -body {
+    maxcap::check $case [list [variant {(function : "1" ;)} {\1
+      timing () {
+        related_pin : "L" ;
+        cell_rise (delay_2x2) {
+          index_1 ("0.05, 0.4") ;
+          index_2 ("0.002, 0.021") ;
+          values ("0.11, 0.12", "0.13, 0.14") ;
+        }
+      }}]]
+} -returnCodes error -match glob -result {*variant-*.lib:*: cell irv_tiehi pin L_HI has a constant function and tables with a load axis}
 
 # ------------------------------------------------------------------------------
 # Committed Liberty

@@ -11,6 +11,7 @@ set root    [file dirname [file dirname [file normalize [info script]]]]
 set script  [file join $root char verilog.tcl]
 set cases   [file join $root tests cases char]
 set case    [file join $cases specify.lib]
+set mux     [file join $cases specify_mux.lib]
 set typical [file join $root lib irv_typ_1p2V_3p3V_25C.lib]
 
 set tmpdir  [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
@@ -79,11 +80,16 @@ proc model {liberty cell} {
     read_file [file join $outdir $cell.v]
 }
 
-# Specify paths as input, output and delays
+# Specify paths as input, output and delays, and a when condition in
+# Liberty's spelling for a conditional path
 proc paths {text} {
     set found {}
-    foreach {- from to delays} [regexp -all -inline -line {^\s*\((\w+) => (\w+)\) = \(([^()]*)\);$} $text] {
-        lappend found [list $from $to [lmap delay [split $delays ,] {string trim $delay}]]
+    foreach {- condition from to delays} [regexp -all -inline -line {^\s*(?:if \(([^()]*)\) )?\((\w+) => (\w+)\) = \(([^()]*)\);$} $text] {
+        set path [list $from $to [lmap delay [split $delays ,] {string trim $delay}]]
+        if {$condition ne ""} {
+            lappend path [string map {~ ! " " ""} $condition]
+        }
+        lappend found $path
     }
     return $found
 }
@@ -103,16 +109,17 @@ proc sources {count} {
     error "a path with $count delays"
 }
 
-proc arc_table {library cell output related type name} {
+proc arc_table {library cell output related type name {when ""}} {
     set found {}
     foreach timing [liberty::timings [liberty::pin [liberty::cell $library $cell] $output]] {
         set arc [liberty::arc $timing]
-        if {$related in [dict get $arc related_pin] && [dict get $arc timing_type] eq $type} {
+        set condition [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]
+        if {$related in [dict get $arc related_pin] && [dict get $arc timing_type] eq $type && $condition eq $when} {
             lappend found $timing
         }
     }
     if {[llength $found] != 1} {
-        error "$cell: [llength $found] $type arcs from $related to $output"
+        error "$cell: [llength $found] $type arcs from $related to $output when '$when'"
     }
     liberty::table [lindex $found 0] $name
 }
@@ -125,10 +132,10 @@ proc delay_faults {library cell text tolerance} {
         lappend faults "$cell has no specify path"
     }
     foreach path $paths {
-        lassign $path from to delays
+        lassign $path from to delays when
         foreach delay $delays source [sources [llength $delays]] {
             lassign $source type name
-            set table [arc_table $library $cell $to $from $type $name]
+            set table [arc_table $library $cell $to $from $type $name $when]
             set values [dict get $table values]
             set entries [concat {*}$values]
             set least [tcl::mathfunc::min {*}$entries]
@@ -139,7 +146,9 @@ proc delay_faults {library cell text tolerance} {
                 lappend faults "$label is not 5 by 5"
                 continue
             }
-            if {abs($delay - $middle) > $tolerance} {
+            # A middle entry that ends in 5 lies half a unit from either
+            # rounding, and binary floating point may land on either side.
+            if {abs($delay - $middle) > $tolerance + 1e-12} {
                 lappend faults "$label reads $delay, the middle entry is $middle"
             }
             if {$delay < $least || $delay > $greatest} {
@@ -464,11 +473,15 @@ test specify-4.8 {a table of 4 by 5 fails} -body {
 } -result {1 1 0}
 
 test specify-4.9 {a cell without a description fails} -body {
-    generate_fault [variant {cell \(irv_tap\)} {cell (irv_tiehi)}] {verilog.tcl: irv_tiehi has no description in char/verilog.tcl}
+    generate_fault [variant {cell \(irv_tap\)} {cell (irv_nocell_1)}] {verilog.tcl: irv_nocell_1 has no description in char/verilog.tcl}
 } -result {1 1 0}
 
-test specify-4.10 {a function of two inputs fails, naming the mux2 to come} -body {
-    generate_fault [variant {function : "A" ;} {function : "A\&TE_B" ;}] {verilog.tcl: *function "A&TE_B"*mux2*}
+test specify-4.10 {a three-state output with a function of two inputs fails} -body {
+    generate_fault [variant {function : "A" ;(\s*three_state)} {function : "A\&TE_B" ;\1}] {verilog.tcl: *function "A&TE_B", and only a buffer or inverter function is handled here}
+} -result {1 1 0}
+
+test specify-4.10b {a function naming a pin that is no input fails} -body {
+    generate_fault [variant {function : "A" ;} {function : "A\&TE_B" ;}] {verilog.tcl: *irv_lsup_1 pin X has function "A&TE_B", and TE_B is no input pin of the cell}
 } -result {1 1 0}
 
 test specify-4.11 {a disable arc without its enable arc fails} -body {
@@ -491,6 +504,96 @@ child process exited abnormally}}
 # ------------------------------------------------------------------------------
 
 # Fails while lib/ holds no typical Liberty
+# ------------------------------------------------------------------------------
+# Functions of several inputs, constants and conditional arcs
+# ------------------------------------------------------------------------------
+
+# A copy of the mux case with the first match of each pattern replaced
+proc mux_variant {args} {
+    set saved $::case
+    set ::case $::mux
+    try {
+        variant {*}$args
+    } finally {
+        set ::case $saved
+    }
+}
+
+test specify-6.1 {the multiplexer's model, with a conditional path for each S arc} -body {
+    model $mux irv_mux2_1
+} -result [join {
+    {// -----------------------------------------------------------------------------}
+    {// irv_mux2_1.v         Two-input multiplexer, 1x drive, 3.3 V row}
+    {// -----------------------------------------------------------------------------}
+    {// Generated by char/verilog.tcl (make lib) from specify_mux.lib; do not edit.}
+    {// Each delay is the entry at point 3 of both table axes, in ns.}
+    {}
+    {`timescale 1ns / 1ps}
+    {`celldefine}
+    {module irv_mux2_1 (A0, A1, S, X);}
+    {    input  A0;}
+    {    input  A1;}
+    {    input  S;}
+    {    output X;}
+    {}
+    {    assign X = (~S & A0) | (S & A1);}
+    {}
+    {    specify}
+    {        (A0 => X) = (2.022, 2.122);}
+    {        (A1 => X) = (2.222, 2.322);}
+    {        if (~A0 & A1) (S => X) = (2.422, 2.522);}
+    {        if (A0 & ~A1) (S => X) = (2.622, 2.722);}
+    {    endspecify}
+    {endmodule}
+    {`endcelldefine}
+    {}} \n]
+
+test specify-6.2 {each conditional delay is the middle entry of the table with its when, read back} -body {
+    lassign [generate $mux] status message files outdir
+    delay_faults [liberty::read $mux] irv_mux2_1 [read_file [file join $outdir irv_mux2_1.v]] 1e-9
+} -result {}
+
+test specify-6.3 {the two S arcs listed in the other order keep their own delays} -body {
+    set swapped [mux_variant {when : "!A0&A1"} {when : "A0\&!A1x"} {when : "A0&!A1"} {when : "!A0\&A1"} {A0&!A1x} {A0\&!A1}]
+    set found [lsearch -all -inline [paths [model $swapped irv_mux2_1]] S*]
+    list $found [delay_faults [liberty::read $swapped] irv_mux2_1 [model $swapped irv_mux2_1] 1e-9]
+} -result {{{S X {2.422 2.522} A0&!A1} {S X {2.622 2.722} !A0&A1}} {}}
+
+# The S tables lie 0.2 ns apart, so each of the four delays is both off its
+# middle entry and outside its table.
+test specify-6.4 {delays read against the other S arc are found} -body {
+    set text [string map {{if (~A0 & A1)} {if (A0 & ~A1)} {if (A0 & ~A1)} {if (~A0 & A1)}} [model $mux irv_mux2_1]]
+    set faults [delay_faults [liberty::read $mux] irv_mux2_1 $text 0.0005]
+    list [llength $faults] [lsort -unique [lmap fault $faults {lrange $fault 0 5}]]
+} -result {8 {{irv_mux2_1 (S => X) combinational cell_fall} {irv_mux2_1 (S => X) combinational cell_rise}}}
+
+test specify-6.5 {tie cells assign a constant and have no specify block} -body {
+    list [module_text [model $mux irv_tiehi]] [module_text [model $mux irv_tielo]]
+} -result [list "\nmodule irv_tiehi (L_HI);\n    output L_HI;\n\n    assign L_HI = 1'b1;\nendmodule\n" \
+    "\nmodule irv_tielo (L_LO);\n    output L_LO;\n\n    assign L_LO = 1'b0;\nendmodule\n"]
+
+test specify-6.6 {Liberty operators become Verilog ones, with xor ahead of and ahead of or} -body {
+    source -encoding utf-8 $script
+    lmap function {{A0 + B * C} {!(A0 | B)'} {A0' * B'} {A0 ^ B & C} {A0 & B ^ C + D} {(A0+B)*(C+D)} {1} {!0}} {
+        verilog::expression {} function $function {A0 B C D}
+    }
+} -result {{A0 | B & C} {~~(A0 | B)} {~A0 & ~B} {(A0 ^ B) & C} {A0 & (B ^ C) | D} {(A0 | B) & (C | D)} 1'b1 ~1'b0}
+
+test specify-6.7 {a garbled function fails at its fault and writes no model} -body {
+    lmap function {{(!S\&A0} {!S\&\&A0} {(!S\&A0)|(S\&A2)} {S\&A0 S} {S#A0}} {
+        generate_fault [mux_variant {function : "[^"]*"} "function : \"$function\""] {verilog.tcl: *cell irv_mux2_1 pin X has function*}
+    }
+} -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+test specify-6.8 {two S arcs with the same when, or one with and one without, fail} -body {
+    list [generate_fault [mux_variant {when : "A0&!A1"} {when : "!A0\&A1"}] {verilog.tcl: *is a second combinational arc from S when !A0&A1}] \
+        [generate_fault [mux_variant {\n\s*when : "A0&!A1" ;} {}] {verilog.tcl: *has arcs from S with and without a when condition*}]
+} -result {{1 1 0} {1 1 0}}
+
+test specify-6.9 {a when condition on an enable arc fails} -body {
+    generate_fault [variant {(timing_type : three_state_enable ;)} {\1 when : "A" ;}] {verilog.tcl: *is a three_state_enable arc with a when condition*}
+} -result {1 1 0}
+
 test specify-5.1 {committed specify delays are the typical Liberty's middle entries, to 0.5 ps} -body {
     set library [liberty::read $typical]
     set faults {}

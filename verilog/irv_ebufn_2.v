@@ -14,8 +14,8 @@ module irv_ebufn_2 (A, TE_B, Z);
     bufif0 (Z, A, TE_B);
 
     specify
-        (A => Z) = (0.194, 0.198);
-        (TE_B => Z) = (0.246, 0.173, 0.191, 0.246, 0.259, 0.173);
+        (A => Z) = (0.232, 0.236);
+        (TE_B => Z) = (0.290, 0.222, 0.223, 0.290, 0.289, 0.222);
     endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ module irv_inv_1 (A, Y);
     not (Y, A);
 
     specify
-        (A => Y) = (0.140, 0.109);
+        (A => Y) = (0.205, 0.175);
     endspecify
 endmodule
 `endcelldefine

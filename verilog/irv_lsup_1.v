@@ -13,7 +13,7 @@ module irv_lsup_1 (A, X);
     buf (X, A);
 
     specify
-        (A => X) = (0.541, 1.370);
+        (A => X) = (0.598, 1.427);
     endspecify
 endmodule
 `endcelldefine

@@ -117,6 +117,19 @@ library (irv_maxcap) {
     }
   }
 
+  cell (irv_tiehi) {
+    pg_pin (VDDH) {
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+    }
+    pin (L_HI) {
+      direction : output ;
+      function : "1" ;
+    }
+  }
+
   cell (irv_tap) {
     pg_pin (VDDH) {
       pg_type : primary_power ;
