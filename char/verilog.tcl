@@ -62,37 +62,34 @@ proc verilog::expression {group attribute text inputs} {
     return $result
 }
 
+# One level of the grammar: the terms of the next level between OPERATORS
+proc verilog::expression_chain {group attribute text tokens positionName inputs operators next} {
+    upvar 1 $positionName position
+    set terms [list [$next $group $attribute $text $tokens position $inputs]]
+    while {[lindex $tokens $position] in $operators} {
+        incr position
+        lappend terms [$next $group $attribute $text $tokens position $inputs]
+    }
+    return $terms
+}
+
 proc verilog::expression_or {group attribute text tokens positionName inputs} {
     upvar 1 $positionName position
-    set terms [list [expression_and $group $attribute $text $tokens position $inputs]]
-    while {[lindex $tokens $position] in {| +}} {
-        incr position
-        lappend terms [expression_and $group $attribute $text $tokens position $inputs]
-    }
-    join $terms " | "
+    join [expression_chain $group $attribute $text $tokens position $inputs {| +} expression_and] " | "
 }
 
 proc verilog::expression_and {group attribute text tokens positionName inputs} {
     upvar 1 $positionName position
-    set factors [list [expression_xor $group $attribute $text $tokens position $inputs]]
-    while {[lindex $tokens $position] in {& *}} {
-        incr position
-        lappend factors [expression_xor $group $attribute $text $tokens position $inputs]
-    }
-    join $factors " & "
+    join [expression_chain $group $attribute $text $tokens position $inputs {& *} expression_xor] " & "
 }
 
 proc verilog::expression_xor {group attribute text tokens positionName inputs} {
     upvar 1 $positionName position
-    set factors [list [expression_factor $group $attribute $text $tokens position $inputs]]
-    while {[lindex $tokens $position] eq "^"} {
-        incr position
-        lappend factors [expression_factor $group $attribute $text $tokens position $inputs]
+    set terms [expression_chain $group $attribute $text $tokens position $inputs {^} expression_factor]
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
     }
-    if {[llength $factors] == 1} {
-        return [lindex $factors 0]
-    }
-    return "([join $factors { ^ }])"
+    return "([join $terms { ^ }])"
 }
 
 proc verilog::expression_factor {group attribute text tokens positionName inputs} {

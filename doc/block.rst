@@ -5,7 +5,7 @@ Irvane bus-port block (datasheet)
 1. Design
 =========
 
-The central bus port is the routed block of the central cell set, built from the five central cells only. Each of the four 1.2 V data inputs is converted by irv_lsup_1, inverted by irv_inv_1 and driven onto its bus line by irv_ebufn_2, so bus[i] = !a[i] while the drivers are enabled. One more irv_lsup_1 converts oe_n and drives the four TE_B pins. The netlist is block/bus_port_central.v, and the same netlist serves the central and the full cell sets until the full bus port exists.
+The central bus port is the routed block of the central cell set, built from the five central cells only. Each of the four 1.2 V data inputs is converted by irv_lsup_1, inverted by irv_inv_1 and driven onto its bus line by irv_ebufn_2, so bus[i] = !a[i] while the drivers are enabled. One more irv_lsup_1 converts oe_n and drives the four TE_B pins. The netlist is block/bus_port_central.v. The full cell set names the same block until the full bus port exists, and its routed check stands open in signoff/pending, because the central block uses none of irv_inv_4, irv_buf_2, irv_mux2_1, irv_tiehi and irv_tielo.
 
 The ports are listed below.
 

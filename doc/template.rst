@@ -107,22 +107,67 @@ A converter's VDDH NWell has no tie of its own, and its PMOS bodies sit on two p
 6. Cells drawn in this template
 ===============================
 
-The cells below are drawn and checked by the whole run of ``signoff run signoff/irv.toml``, where drc, abutment, lvs, pex, lef and original pass.
+Every library cell and the study's four candidates are drawn in this template, and the whole run of ``signoff run signoff/irv.toml`` checks the library cells with drc, abutment, lvs, pex, lef and original. The table below compares each library cell with the kit's 1.2 V cell of the same function. The aim is at most 2.2 times the kit's area, the row-height ratio of 1.78 with a margin for the pitch of the thick-oxide gates. Areas are those that the whole run reports for the layouts of commit 67ffd90, and the two cells that miss their aim stand as plan:area rows in signoff/pending.
 
-.. table:: Cells
+.. table:: Cells and the kit's cells
 
-   ===========  =====  ===========  ===========================================================
-   cell         sites  area (um2)   contents
-   ===========  =====  ===========  ===========================================================
-   irv_inv_1    3      9.68         sg13_hv_nmos 0.90/0.45, sg13_hv_pmos 2.0/0.40, pins on both
-                                    interior tracks
-   irv_tap      4      12.90        NWell tie and substrate tie, each with two contact columns
-   irv_fill_1   1      3.23         rails, NWell and pSD bands
-   ===========  =====  ===========  ===========================================================
+   ===========  =====  ==========  ===============  ==========  =====  ==========
+   cell         sites  area (um2)  kit cell         area (um2)  ratio  aim, sites
+   ===========  =====  ==========  ===============  ==========  =====  ==========
+   irv_lsup_1   25     80.64       sg13g2_LevelUp   about 95    0.85   goal 95 um2
+   irv_inv_1    3      9.68        sg13g2_inv_1     5.44        1.78
+   irv_inv_4    8      25.80       sg13g2_inv_4     10.89       2.37   7, missed
+   irv_buf_2    6      19.35       sg13g2_buf_2     9.07        2.13   6
+   irv_mux2_1   12     38.71       sg13g2_mux2_1    18.14       2.13   12
+   irv_ebufn_2  13     41.93       sg13g2_ebufn_2   18.14       2.31   12, missed
+   irv_tiehi    4      12.90       sg13g2_tiehi     7.26        1.78   4
+   irv_tielo    4      12.90       sg13g2_tielo     7.26        1.78   4
+   irv_tap      4      12.90       none
+   irv_fill_1   1      3.23        sg13g2_fill_1    1.81        1.78
+   ===========  =====  ==========  ===============  ==========  =====  ==========
+
+The kit's sg13g2_LevelUp lies inside its I/O cells, about 4.75 by 20.0, and the kit's rows need no tap cell. The devices of each logic cell are listed below, with the sizes of the schematic. A device drawn in fingers is given by its total width.
+
+.. table:: Devices of the logic cells
+
+   ===========  ==================================================================================
+   cell         devices (sg13_hv_nmos and sg13_hv_pmos, W/L in um)
+   ===========  ==================================================================================
+   irv_inv_1    NMOS 0.90/0.45, PMOS 2.0/0.40
+   irv_inv_4    NMOS 3.6/0.45 in two fingers, PMOS 8.0/0.40 in four fingers
+   irv_buf_2    first stage NMOS 0.90/0.45 and PMOS 2.0/0.40, second stage NMOS 1.8/0.45 in one
+                finger and PMOS 4.0/0.40 in two fingers
+   irv_mux2_1   select inverter NMOS 0.45/0.45 and PMOS 1.0/0.40, AOI22 NMOS 0.90/0.45 and PMOS
+                2.0/0.40 (four each), output inverter NMOS 0.90/0.45 and PMOS 2.0/0.40
+   irv_tiehi    diode-connected NMOS 0.45/0.45 holding the PMOS gate low, output PMOS 2.0/0.40
+   irv_tielo    diode-connected PMOS 1.0/0.40 holding the NMOS gate high, output NMOS 0.90/0.45
+   ===========  ==================================================================================
+
+6.1 Inverters and buffer
+------------------------
 
 Both pins of irv_inv_1 must reach x = 0.48 and 0.96, and its output must join the two drains across the middle of the cell. The contacts therefore sit at the ends of the diffusions. The source contacts are at the outer ends (next to the rails), and the drain contacts are at the inner ends, so the Y strap runs only from y = 1.44 to 4.335. A lies above it, as a bar on Metal1 track 11 over the PMOS, fed from the poly contact in the middle of the cell. Y reaches x = 0.48 by a bar on track 5 over the NMOS.
 
 irv_inv_1 is sized for equal rise and fall at the typical corner. On its extracted netlist, driven by a 150 ps ramp into 20 fF, it falls in 111 ps and rises in 115 ps (``signoff sim signoff/irv.toml inv_balance -D set=central``, layout of commit 4b53061), and the project row inv_balance holds the slower over the faster to 1.3 at that corner.
+
+irv_inv_4 has four times the devices of irv_inv_1. The NMOS is two fingers of 1.8 and the PMOS four fingers of 2.0, and one poly bar in the gap between the rows joins all six gates. Seven sites cannot hold it. The P+ band is 2.54 tall, so three PMOS fingers give at most 7.62 of the 8.0 needed, and four fingers need at least 3.20 of diffusion (Act.c, Cnt.a and Cnt.f) where seven sites leave 3.15 inside the side clearances. Y is a Metal1 bar on track 9 across the cell and reaches all seven interior Metal2 tracks.
+
+irv_buf_2 places its first stage at the left edge and shares the VSS and VDDH contacts between the stages. The NMOS diffusion steps from 0.90 under the first stage to 1.8 under the second, so the second stage's NMOS is one finger, and the PMOS row (AN, first gate, VDDH, two output fingers) fills the six sites to the side clearance.
+
+6.2 Multiplexer
+---------------
+
+irv_mux2_1 is a select inverter (SB = !S), an AOI22 (Y = !(A0 & SB | A1 & S)) and an output inverter (X = !Y). This structure was chosen over transmission gates because every input then reaches only gates, so the input capacitances do not depend on the state of the other inputs and no input sees the output load. The output inverter has the devices of irv_inv_1, which gives X the drive and balance of a 1x cell. The AOI22 stacks hold two devices of twice the width of a single pull, so they pull Y about as hard as a single 0.45 NMOS or 1.0 PMOS.
+
+The select inverter lies at the left edge and the output inverter at the right. The S gates of the inverter and of the AOI22 stand side by side in both rows and share one poly contact. The AOI22's gates cannot keep one order in both rows, because its NMOS stacks put A0 and A1 next to Y while its PMOS pairs put A0 and SB there, so A1 crosses from the NMOS to the PMOS on a poly jog under the Y and A0 wires, and SB reaches its NMOS gate on a poly bar below the NMOS. The series nodes of the NMOS stacks are uncontacted diffusions 0.25 wide. The cell uses no Metal2.
+
+6.3 Tie cells
+-------------
+
+Each tie cell holds its output through a channel, never through a rail wired to the pin. In irv_tiehi a diode-connected NMOS keeps the gate of the output PMOS at VSS, and in irv_tielo a diode-connected PMOS keeps the gate of the output NMOS at VDDH. Both devices of a tie share one gate column at the left, and the output leaves the drain as a Metal1 bar over the empty half of the cell, on track 10 (irv_tiehi) or track 4 (irv_tielo). The extracted netlists hold no junction diodes, so the Liberty leakage of both ties is zero.
+
+6.4 Study candidates and filler
+-------------------------------
 
 The four up-converter candidates of the study (irv_lsup_dcvs, irv_lsup_ccdcvs, irv_lsup_conv1 and irv_lsup_conv2) are drawn in this template as well, with a VDDL island each. They form the cell set signoff/set-study.toml, which CI checks with drc, abutment, lvs, pex, lef and original, and the study report gives their floorplans and areas.
 

@@ -6,13 +6,18 @@ Irvane is a library of 3.3 V row cells for the IHP SG13G2 process. It lets 1.2 V
 
 The cells built so far are listed below. The row template that every cell follows is described in doc/template.rst.
 
-| cell       | function                  | sites | area (um2) |
-|------------|---------------------------|-------|------------|
-| irv_lsup_1 | X = A, VDDL to VDDH       | 25    | 80.64      |
-| irv_inv_1  | Y = !A                    | 3     | 9.68       |
-| irv_ebufn_2 | Z = A when TE_B = 0, else high impedance | 13 | 41.93 |
-| irv_tap    | ties                      | 4     | 12.90      |
-| irv_fill_1 | filler                    | 1     | 3.23       |
+| cell        | function                                  | sites | area (um2) |
+|-------------|-------------------------------------------|-------|------------|
+| irv_lsup_1  | X = A, VDDL to VDDH                       | 25    | 80.64      |
+| irv_inv_1   | Y = !A                                    | 3     | 9.68       |
+| irv_inv_4   | Y = !A, 4x drive                          | 8     | 25.80      |
+| irv_buf_2   | X = A, 2x drive                           | 6     | 19.35      |
+| irv_mux2_1  | X = S ? A1 : A0                           | 12    | 38.71      |
+| irv_ebufn_2 | Z = A when TE_B = 0, else high impedance  | 13    | 41.93      |
+| irv_tiehi   | L_HI = 1                                  | 4     | 12.90      |
+| irv_tielo   | L_LO = 0                                  | 4     | 12.90      |
+| irv_tap     | ties                                      | 4     | 12.90      |
+| irv_fill_1  | filler                                    | 1     | 3.23       |
 
 irv_lsup_1 is the DCVS up-converter chosen by the study (doc/lsup_study.rst). A is driven between 0 and VDDL, and with VDDL at 0 V its output settles high, so every active-low enable behind it is off.
 
@@ -25,11 +30,11 @@ The four up-converter candidates of the study are drawn in the same template, ea
 | irv_lsup_conv1  | X = A, converter-1 | 19    | 61.29      |
 | irv_lsup_conv2  | X = A, converter-2 | 19    | 61.29      |
 
-The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The rest of the plan's twelve cells, the datasheets and the full bus port are listed as open rows in signoff/pending.
+The areas are those reported by `signoff run signoff/irv.toml` for the library and by `signoff run signoff/irv.toml -D set=study --only drc,abutment,lvs,pex,lef,original` for the candidates. The last two of the plan's twelve cells (irv_lsup_4 and irv_lsebufn_4), the datasheets and the full bus port are listed as open rows in signoff/pending.
 
-The central bus port (block/bus_port_central.v, doc/block.rst) is the routed block of both cell sets until the full bus port exists. It routes clean up to 70 percent utilisation, and CI builds it there.
+The central bus port (block/bus_port_central.v, doc/block.rst) is the routed block of the central set. It routes clean up to 70 percent utilisation, and CI builds it there. The full set names the same block until the full bus port exists, so its routed check stands open in signoff/pending: the block uses none of the five cells added for the release.
 
-irv_ebufn_2 drives Z from a NAND2 and a NOR2 onto a 4.0/0.40 PMOS and a 1.8/0.45 NMOS, so both output devices are off whenever TE_B is high.
+irv_ebufn_2 drives Z from a NAND2 and a NOR2 onto a 4.0/0.40 PMOS and a 1.8/0.45 NMOS, so both output devices are off whenever TE_B is high. irv_mux2_1 is a select inverter, an AOI22 and an output inverter, so every input reaches only gates. The tie cells hold their outputs through a transistor whose gate a diode-connected device keeps on. doc/template.rst compares every cell's area with the kit's cell of the same function. irv_inv_4 (8 sites, aim 7) and irv_ebufn_2 (13 sites, aim 12) miss the aim of 2.2 times the kit's area and stand in signoff/pending.
 
 ## 2. Sources and views
 
