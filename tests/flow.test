@@ -273,10 +273,13 @@ test input-1.2 {a missing cell LEF fails and names the file} -body {
     list $status [fail_line $output]
 } -result [list 1 "flow: FAIL cannot read [file join $scratch root lef irv_inv_1.lef]"]
 
+# Five irv_lsup_1 (12.00 um), four irv_inv_1 (1.44) and four irv_ebufn_2
+# (5.76) need 88.80 um, and four rows of 52 sites keep 84.48 beside their
+# eight taps.
 test input-1.3 {a utilisation whose cells and taps overfill the rows fails before placement} -body {
     lassign [flow IRV_UTIL 90] status output
     list $status [fail_line $output]
-} -result {1 {flow: FAIL taps: the cells need 90.720 um of row and 86.400 um is left beside the taps, so the block cannot be placed}}
+} -result {1 {flow: FAIL taps: the cells need 88.800 um of row and 84.480 um is left beside the taps, so the block cannot be placed}}
 
 test input-1.4 {a utilisation just past 100 percent fails} -body {
     lassign [flow IRV_UTIL 100.5] status output

@@ -14,8 +14,8 @@ module irv_ebufn_2 (A, TE_B, Z);
     bufif0 (Z, A, TE_B);
 
     specify
-        (A => Z) = (0.232, 0.236);
-        (TE_B => Z) = (0.290, 0.222, 0.223, 0.290, 0.289, 0.222);
+        (A => Z) = (0.238, 0.242);
+        (TE_B => Z) = (0.313, 0.228, 0.227, 0.313, 0.313, 0.228);
     endspecify
 endmodule
 `endcelldefine
