@@ -27,17 +27,17 @@ The logic testbench block/bus_port_central_tb.v drives every value of a with oe_
 
 block/flow.tcl builds every block in OpenROAD from the netlist, the cell set and the utilisation. The core is sized from the cells' area and the utilisation, with a square aspect, and the rows are drawn directly in the database, so the core origin is exact. It lies at (4.80, 5.04), on the Metal2 grid in x and on the Metal1 grid in y. The rows alternate R0 and MX from the bottom, so neighbouring rows share a rail. Tracks are made for Metal1 to Metal5 from the pitch and offset of each layer in the kit's tech LEF, because the flow platform's track file gives Metal1 and Metal2 each other's pitch.
 
-The central block is built at the highest utilisation of section 6. Its figures below come from ``make block`` at commit 064c498.
+The central block is built at the highest utilisation of section 6. Its figures below come from ``make block`` at commit 196d352, where irv_ebufn_2 is 12 sites wide.
 
 .. table:: Floorplan of bus_port_central at 70 percent
 
    =================================  ===========================================
    item                               value
    =================================  ===========================================
-   die                                42.24 by 36.96 um
-   core                               32.64 by 26.88 um, 4 rows of 68 sites
+   die                                41.76 by 36.96 um
+   core                               32.16 by 26.88 um, 4 rows of 67 sites
    top row                            MX
-   utilisation without taps           69.5 percent
+   utilisation without taps           69.0 percent
    instances                          5 irv_lsup_1, 4 irv_inv_1, 4 irv_ebufn_2
    taps                               12 irv_tap, 3 a row
    fillers                            35 irv_fill_1
@@ -73,24 +73,24 @@ pdngen trims a stripe back to the outermost strap of its own net, so the strap g
 5. Routing and sign-off
 =======================
 
-The signal pins are placed by place_pins on Metal3 and Metal4, and OpenROAD routes on Metal2 to Metal5 with the detailed router's seed fixed. Global placement has no random element. The detailed router never routes a supply net. The table below gives the routed wire length of the central block from ``make block`` at commit 064c498.
+The signal pins are placed by place_pins on Metal3 and Metal4, and OpenROAD routes on Metal2 to Metal5 with the detailed router's seed fixed. Global placement has no random element. The detailed router never routes a supply net. The table below gives the routed wire length of the central block from ``make block`` at commit 196d352.
 
 .. table:: Wire length of bus_port_central at 70 percent
 
    ========  ===========
    layer     length (um)
    ========  ===========
-   Metal2    186.90
-   Metal3    86.88
-   Metal4    47.40
-   total     321.18
+   Metal2    169.80
+   Metal3    157.44
+   Metal4    88.20
+   total     415.44
    ========  ===========
 
-The detailed router reported 0 violations. Magic (block/gds.tcl) reads the cells' GDS read-only, then the tech LEF and the DEF, and writes build/block/bus_port_central/final.gds. ``signoff run signoff/irv.toml -D set=central --only routed -v`` at commit 1c88608 passed routed: the block holds every row cell as now drawn, the kit's KLayout deck found no violation, and LVS matched 106 devices, which include the body of every converter's VDDL PMOS. The block's timing, antennas and density are not checked by that run, and the flow does not check antennas either.
+The detailed router reported 0 violations. Magic (block/gds.tcl) reads the cells' GDS read-only, then the tech LEF and the DEF, and writes build/block/bus_port_central/final.gds. ``signoff run signoff/irv.toml -D set=central --only routed -v`` at commit 196d352 passed routed: the block holds every row cell as now drawn, the kit's KLayout deck found no violation, and LVS matched 106 devices, which include the body of every converter's VDDL PMOS. The block's timing, antennas and density are not checked by that run, and the flow does not check antennas either.
 
 The odd-row case (block/bus_port_central_odd.place) is the same netlist in a core of exactly three rows of 120 sites, set directly and not from a utilisation. Its top row is R0, so its NWell meets no row above, and lsup_a0 and lsup_a1 are fixed abutted in that row between its first two taps, at 1.92 and 13.92 um from the row's left end. The rest is placed by the flow. It routes with 0 violations and passes routed in CI (``signoff run signoff/irv.toml -D set=central -D block=bus_port_central_odd -D point=-odd --only routed``).
 
-The picture below shows the routed central block, rendered by block/picture.py (KLayout, ``make block-picture``) from build/block/bus_port_central/final.gds at commit 064c498. NWell, pSD and ThickGateOx are hidden.
+The picture below shows the routed central block, rendered by block/picture.py (KLayout, ``make block-picture``) from build/block/bus_port_central/final.gds at commit 196d352. NWell, pSD and ThickGateOx are hidden.
 
 .. image:: plots/bus_port_central.png
    :width: 600
@@ -98,7 +98,7 @@ The picture below shows the routed central block, rendered by block/picture.py (
 6. Utilisation sweep
 ====================
 
-block/sweep.tcl runs the central block through the flow, Magic and ``signoff run --only routed`` at core utilisations from 30 to 90 percent in steps of 5, one run folder and one OpenROAD process per point, on 4 workers. The table below is block/sweep_central.csv from ``make block-sweep`` at commit 3e0903f with local changes (the sweep itself, not yet committed), 60.1 s on 8 cores. A point is clean when the flow, Magic and the routed check all pass.
+block/sweep.tcl runs the central block through the flow, Magic and ``signoff run --only routed`` at core utilisations from 30 to 90 percent in steps of 5, one run folder and one OpenROAD process per point, on 4 workers. The table below is block/sweep_central.csv from ``make block-sweep`` on the tree of commit 196d352 (the CSV names its parent, 98cf5b5, with the 12-site irv_ebufn_2 as a local change), 64.9 s on 8 cores. A point is clean when the flow, Magic and the routed check all pass.
 
 .. table:: Utilisation sweep of bus_port_central
 
@@ -106,19 +106,19 @@ block/sweep.tcl runs the central block through the flow, Magic and ``signoff run
    utilisation   rows  sites  top row  without      taps  wire length     result
    (percent)                           taps (%)           (um)
    ============  ====  =====  =======  ===========  ====  ==============  =====================================
-   30            7     90     R0       30.0         21    424.32          clean
-   35            6     90     MX       35.0         18    460.80          clean
-   40            6     79     MX       39.9         18    328.20          clean
-   45            5     84     R0       45.0         15    381.66          clean
-   50            5     76     R0       49.7         15    389.46          clean
-   55            5     69     R0       54.8         15    377.16          clean
-   60            5     63     R0       60.0         10    354.42          clean
-   65            5     59     R0       64.1         10    348.30          clean
-   70            4     68     MX       69.5         12    321.18          clean
-   75            4     63     MX       75.0         8                     detailed placement fails on 1 instance
-   80            4     60     MX       78.8         8                     global placement at 101.9 percent
-   85            4     56     MX       84.4         8                     global placement at 110.4 percent
-   90            4     53     MX       89.2         8                     cells and taps overfill the rows
+   30            7     89     R0       29.7         21    371.28          clean
+   35            6     89     MX       34.6         18    436.08          clean
+   40            6     78     MX       39.5         18    362.76          clean
+   45            5     83     R0       44.6         15    364.56          clean
+   50            5     74     R0       50.0         15    371.58          clean
+   55            5     68     R0       54.4         15    406.86          clean
+   60            5     62     R0       59.7         10    323.34          clean
+   65            5     57     R0       64.9         10    313.26          clean
+   70            4     67     MX       69.0         12    415.44          clean
+   75            4     62     MX       74.6         8                     detailed placement fails on 1 instance
+   80            4     58     MX       79.7         8                     global placement at 103.1 percent
+   85            4     55     MX       84.1         8                     global placement at 109.6 percent
+   90            4     52     MX       88.9         8                     cells and taps overfill the rows
    ============  ====  =====  =======  ===========  ====  ==============  =====================================
 
 The highest clean utilisation of the central block is 70 percent, and the central block of every CI run is built there (CENTRAL_UTIL in the Makefile). CI also runs the point one step higher, 75 percent, and fails when it is clean too, because the stated figure would then be stale (``make block-above``, which first checks that CENTRAL_UTIL is the highest clean point of the CSV). Every point above 70 percent fails in placement, not in routing or in the kit's DRC. The taps take another 13 to 15 percent of the core area at those points, on top of the stated utilisation, and at 75 percent detailed placement could not legalise one instance. Were 90 percent ever clean, there would be no step above it to run, and this section would have to say so.

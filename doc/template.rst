@@ -107,7 +107,7 @@ A converter's VDDH NWell has no tie of its own, and its PMOS bodies sit on two p
 6. Cells drawn in this template
 ===============================
 
-Every library cell and the study's four candidates are drawn in this template, and the whole run of ``signoff run signoff/irv.toml`` checks the library cells with drc, abutment, lvs, pex, lef and original. The table below compares each library cell with the kit's 1.2 V cell of the same function. The aim is at most 2.2 times the kit's area, the row-height ratio of 1.78 with a margin for the pitch of the thick-oxide gates. Areas are those that the whole run reports for the layouts of commit 67ffd90, and the two cells that miss their aim stand as plan:area rows in signoff/pending.
+Every library cell and the study's four candidates are drawn in this template, and the whole run of ``signoff run signoff/irv.toml`` checks the library cells with drc, abutment, lvs, pex, lef and original. The table below compares each library cell with the kit's 1.2 V cell of the same function. The aim is at most 2.2 times the kit's area, the row-height ratio of 1.78 with a margin for the pitch of the thick-oxide gates. Areas are those that the whole run reports for the layouts of commit 196d352. irv_inv_4 misses its aim and stands as a plan:area row in signoff/pending.
 
 .. table:: Cells and the kit's cells
 
@@ -119,7 +119,7 @@ Every library cell and the study's four candidates are drawn in this template, a
    irv_inv_4    8      25.80       sg13g2_inv_4     10.89       2.37   7, missed
    irv_buf_2    6      19.35       sg13g2_buf_2     9.07        2.13   6
    irv_mux2_1   12     38.71       sg13g2_mux2_1    18.14       2.13   12
-   irv_ebufn_2  13     41.93       sg13g2_ebufn_2   18.14       2.31   12, missed
+   irv_ebufn_2  12     38.71       sg13g2_ebufn_2   18.14       2.13   12
    irv_tiehi    4      12.90       sg13g2_tiehi     7.26        1.78   4
    irv_tielo    4      12.90       sg13g2_tielo     7.26        1.78   4
    irv_tap      4      12.90       none
@@ -137,6 +137,9 @@ The kit's sg13g2_LevelUp lies inside its I/O cells, about 4.75 by 20.0, and the 
    irv_inv_4    NMOS 3.6/0.45 in two fingers, PMOS 8.0/0.40 in four fingers
    irv_buf_2    first stage NMOS 0.90/0.45 and PMOS 2.0/0.40, second stage NMOS 1.8/0.45 in one
                 finger and PMOS 4.0/0.40 in two fingers
+   irv_ebufn_2  NOR2 NMOS 0.45/0.45 and PMOS 2.0/0.40 (two each), NAND2 NMOS 0.90/0.45 and PMOS
+                1.0/0.40 (two each), enable inverter NMOS 0.45/0.45 and PMOS 1.0/0.40, output
+                NMOS 1.8/0.45 and PMOS 4.0/0.40 in two fingers
    irv_mux2_1   select inverter NMOS 0.45/0.45 and PMOS 1.0/0.40, AOI22 NMOS 0.90/0.45 and PMOS
                 2.0/0.40 (four each), output inverter NMOS 0.90/0.45 and PMOS 2.0/0.40
    irv_tiehi    diode-connected NMOS 0.45/0.45 holding the PMOS gate low, output PMOS 2.0/0.40
@@ -154,19 +157,24 @@ irv_inv_4 has four times the devices of irv_inv_1. The NMOS is two fingers of 1.
 
 irv_buf_2 places its first stage at the left edge and shares the VSS and VDDH contacts between the stages. The NMOS diffusion steps from 0.90 under the first stage to 1.8 under the second, so the second stage's NMOS is one finger, and the PMOS row (AN, first gate, VDDH, two output fingers) fills the six sites to the side clearance.
 
-6.2 Multiplexer
+6.2 Tri-state driver
+--------------------
+
+irv_ebufn_2 drives Z from a NOR2 (NG) and a NAND2 (PG) onto a 4.0/0.40 PMOS in two fingers and a 1.8/0.45 NMOS, with an inverter making TE from TE_B, so both output devices are off whenever TE_B is high. Neither row of twelve gates fits in one line of 12 sites, so two pairs are stacked. MND lies above MNT on the same TE_B gate, in two NMOS diffusions, and MPE lies above MPA in one PMOS column with the poly split between them, which fills the 2.54 of the P+ band exactly. The output stands at the right end, so no wire crosses Z. TE_B and TE run on poly bars over the PMOS, A on a bar in the gap and NG on a bar under the NMOS. The stacked floorplan costs some speed against the earlier 13-site cell, mostly through the longer NG, PG and TE wiring. At the middle point of the typical tables (0.4 ns, 40.5 fF) A to Z rises in 238 ps and falls in 242 ps against 232 and 236 ps, and Z is enabled high in 313 ps against 290 ps (``make char``, Liberty of commits 196d352 and 98cf5b5).
+
+6.3 Multiplexer
 ---------------
 
 irv_mux2_1 is a select inverter (SB = !S), an AOI22 (Y = !(A0 & SB | A1 & S)) and an output inverter (X = !Y). This structure was chosen over transmission gates because every input then reaches only gates, so the input capacitances do not depend on the state of the other inputs and no input sees the output load. The output inverter has the devices of irv_inv_1, which gives X the drive and balance of a 1x cell. The AOI22 stacks hold two devices of twice the width of a single pull, so they pull Y about as hard as a single 0.45 NMOS or 1.0 PMOS.
 
 The select inverter lies at the left edge and the output inverter at the right. The S gates of the inverter and of the AOI22 stand side by side in both rows and share one poly contact. The AOI22's gates cannot keep one order in both rows, because its NMOS stacks put A0 and A1 next to Y while its PMOS pairs put A0 and SB there, so A1 crosses from the NMOS to the PMOS on a poly jog under the Y and A0 wires, and SB reaches its NMOS gate on a poly bar below the NMOS. The series nodes of the NMOS stacks are uncontacted diffusions 0.25 wide. The cell uses no Metal2.
 
-6.3 Tie cells
+6.4 Tie cells
 -------------
 
 Each tie cell holds its output through a channel, never through a rail wired to the pin. In irv_tiehi a diode-connected NMOS keeps the gate of the output PMOS at VSS, and in irv_tielo a diode-connected PMOS keeps the gate of the output NMOS at VDDH. Both devices of a tie share one gate column at the left, and the output leaves the drain as a Metal1 bar over the empty half of the cell, on track 10 (irv_tiehi) or track 4 (irv_tielo). The extracted netlists hold no junction diodes, so the Liberty leakage of both ties is zero.
 
-6.4 Study candidates and filler
+6.5 Study candidates and filler
 -------------------------------
 
 The four up-converter candidates of the study (irv_lsup_dcvs, irv_lsup_ccdcvs, irv_lsup_conv1 and irv_lsup_conv2) are drawn in this template as well, with a VDDL island each. They form the cell set signoff/set-study.toml, which CI checks with drc, abutment, lvs, pex, lef and original, and the study report gives their floorplans and areas.

@@ -13,7 +13,7 @@ The cells built so far are listed below. The row template that every cell follow
 | irv_inv_4   | Y = !A, 4x drive                          | 8     | 25.80      |
 | irv_buf_2   | X = A, 2x drive                           | 6     | 19.35      |
 | irv_mux2_1  | X = S ? A1 : A0                           | 12    | 38.71      |
-| irv_ebufn_2 | Z = A when TE_B = 0, else high impedance  | 13    | 41.93      |
+| irv_ebufn_2 | Z = A when TE_B = 0, else high impedance  | 12    | 38.71      |
 | irv_tiehi   | L_HI = 1                                  | 4     | 12.90      |
 | irv_tielo   | L_LO = 0                                  | 4     | 12.90      |
 | irv_tap     | ties                                      | 4     | 12.90      |
@@ -34,7 +34,7 @@ The areas are those reported by `signoff run signoff/irv.toml` for the library a
 
 The central bus port (block/bus_port_central.v, doc/block.rst) is the routed block of the central set. It routes clean up to 70 percent utilisation, and CI builds it there. The full set names the same block until the full bus port exists, so its routed check stands open in signoff/pending: the block uses none of the five cells added for the release.
 
-irv_ebufn_2 drives Z from a NAND2 and a NOR2 onto a 4.0/0.40 PMOS and a 1.8/0.45 NMOS, so both output devices are off whenever TE_B is high. irv_mux2_1 is a select inverter, an AOI22 and an output inverter, so every input reaches only gates. The tie cells hold their outputs through a transistor whose gate a diode-connected device keeps on. doc/template.rst compares every cell's area with the kit's cell of the same function. irv_inv_4 (8 sites, aim 7) and irv_ebufn_2 (13 sites, aim 12) miss the aim of 2.2 times the kit's area and stand in signoff/pending.
+irv_ebufn_2 drives Z from a NAND2 and a NOR2 onto a 4.0/0.40 PMOS and a 1.8/0.45 NMOS, so both output devices are off whenever TE_B is high. irv_mux2_1 is a select inverter, an AOI22 and an output inverter, so every input reaches only gates. The tie cells hold their outputs through a transistor whose gate a diode-connected device keeps on. doc/template.rst compares every cell's area with the kit's cell of the same function. irv_inv_4 (8 sites, aim 7) misses the aim of 2.2 times the kit's area and stands in signoff/pending.
 
 ## 2. Sources and views
 
