@@ -428,6 +428,7 @@ proc char::arc_when {arc} {
 # combinational arc takes one instance for each state of its side inputs at x.
 proc char::arc_instances {cell arc} {
     lassign $arc from to type sense side
+    arc_when $arc
     if {$type eq "combinational"} {
         set fixed {}
         set free {}

@@ -126,7 +126,7 @@ The highest clean utilisation of the central block is 70 percent, and the centra
 7. Flow steps
 =============
 
-Every step of the flow prints its time, and a step that fails stops the flow with the tool's error line and its count. The times below are those of the central block at 70 percent in the block stage of the CI run of commit 1c88608 on 2 cores. ``make block-run`` of the same block, OpenROAD and Magic together, took 2.1 s on this machine.
+Every step of the flow prints its time, and a step that fails stops the flow with the tool's error line and its count. The times below are those of the central block at 70 percent in the block stage of the CI run of commit 8295a75 on 2 cores. ``make block-run BLOCK=bus_port_central UTIL=70`` of the same block, OpenROAD and Magic together, took 2.5 s on this machine at commit 8295a75.
 
 .. table:: Flow step times of bus_port_central at 70 percent
 
@@ -138,12 +138,12 @@ Every step of the flow prints its time, and a step that fails stops the flow wit
    tracks          0.00      a layer's tracks are off its pitch, or a row is off the grids
    taps            0.00      an end tap is missing, a gap exceeds 30 um, or the cells and
                              taps overfill the rows
-   power           0.01      pdngen fails
+   power           0.00      pdngen fails
    pins            0.00      a pin cannot be placed
    place           0.01      placement is not legal (with the overlap count)
    vddl_vias       0.00      a VDDL pin has no stripe across it, or vias and pins differ
-   global_route    0.09      global routing fails
-   detailed_route  0.74      any route violation remains (with the count)
+   global_route    0.08      global routing fails
+   detailed_route  0.87      any route violation remains (with the count)
    fill            0.00      a row is not covered from end to end
    connections     0.00      a pin has no net, a supply pin is on another net, or a
                              signal net is unrouted

@@ -79,32 +79,31 @@ Two commands are used:
 | decks      | `make decks` (signoff extract of the candidates and cells, then `tclsh tests/all.tcl tests/decks`) |
 | whole      | `signoff run signoff/irv.toml`                                                             |
 
-The stage times below were measured with `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 1c88608 with a copy of the shared lock beside it, so on 2 cores. The char stage characterises the five cells at three corners (30 ngspice processes). The block stage runs the flow and Magic on the central block and the odd-row case and then the point at 75 percent, which stops in placement. The whole run holds the spec rows of irv_lsup_1 and irv_ebufn_2 (180 sampled contention runs among them), the routed central block and five planted faults.
+The stage times below were measured with `taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 8295a75 with a copy of the shared lock beside it, so on 2 cores. The char stage characterises the ten cells at three corners (63 ngspice processes). The block stage runs the flow and Magic on the central block and the odd-row case and then the point at 75 percent, which stops in placement. The whole run holds the spec rows of irv_lsup_1 and irv_ebufn_2 (180 sampled contention runs among them), the routed central block and six planted faults. Its abutment check, which grows with the square of the number of row cells, took 54.8 s for 210 junctions of the ten cells.
 
 | stage       | time (s) |
 |-------------|----------|
-| unit        | 73.4     |
-| views       | 2.6      |
-| pin_access  | 1.7      |
+| unit        | 92.0     |
+| views       | 3.5      |
+| pin_access  | 2.4      |
 | block_logic | 0.0      |
-| block       | 3.8      |
-| char        | 90.5     |
-| central     | 42.2     |
-| odd_rows    | 13.4     |
-| study       | 30.9     |
-| decks       | 31.8     |
-| whole       | 150.9    |
-| sum         | 441.2    |
+| block       | 4.0      |
+| char        | 188.9    |
+| central     | 42.6     |
+| odd_rows    | 14.0     |
+| study       | 34.3     |
+| decks       | 35.0     |
+| whole       | 208.1    |
+| sum         | 624.8    |
 
-Against the 60 minutes that CI may take, these stages use under 8 minutes, 7 min 21 s from start to end. The flow steps of the central block in the same run are given below. Every other step took under 0.01 s.
+Against the 60 minutes that CI may take, these stages use under 11 minutes, 10 min 25 s from start to end. The flow steps of the central block in the same run are given below. Every other step took under 0.01 s.
 
 | flow step      | time (s) |
 |----------------|----------|
 | read           | 0.01     |
-| power          | 0.01     |
 | place          | 0.01     |
-| global_route   | 0.09     |
-| detailed_route | 0.74     |
+| global_route   | 0.08     |
+| detailed_route | 0.87     |
 
 The block has targets of its own. `make block-run BLOCK=NAME UTIL=N` (or `FIXED=LIST`) runs one block through the flow and Magic into build/block/NAME, `make block-sweep` writes block/sweep_central.csv (about a minute on 8 cores, not in CI), and `make block-picture` writes the picture of doc/block.rst with the KLayout Python in PYTHON_EXE.
 
