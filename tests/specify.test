@@ -146,9 +146,9 @@ proc delay_faults {library cell text tolerance} {
                 lappend faults "$label is not 5 by 5"
                 continue
             }
-            # A middle entry that ends in 5 lies half a unit from either
-            # rounding, and binary floating point may land on either side.
-            if {abs($delay - $middle) > $tolerance + 1e-12} {
+            # Compared in whole micro-units, since binary floating point puts
+            # 0.2365 - 0.236 a hair above 0.0005.
+            if {abs(round($delay * 1e6) - round($middle * 1e6)) > round($tolerance * 1e6)} {
                 lappend faults "$label reads $delay, the middle entry is $middle"
             }
             if {$delay < $least || $delay > $greatest} {
@@ -396,6 +396,14 @@ test specify-3.7 {a delay off the middle entry is found} -body {
     set text [string map {0.222 0.223} [read_file [file join $outdir irv_inv_1.v]]]
     delay_faults [liberty::read $case] irv_inv_1 $text 0.0005
 } -result {{irv_inv_1 (A => Y) combinational cell_rise reads 0.223, the middle entry is 0.222}}
+
+test specify-3.7b {a delay 0.5 ps off the middle entry is kept, 0.6 ps off is found} -body {
+    lassign [generate $case] status message files outdir
+    set text [read_file [file join $outdir irv_inv_1.v]]
+    lmap changed {0.2225 0.2226 0.2215 0.2214} {
+        llength [delay_faults [liberty::read $case] irv_inv_1 [string map [list 0.222 $changed] $text] 0.0005]
+    }
+} -result {0 1 0 1}
 
 test specify-3.8 {pg pins are no ports, inputs come ahead of outputs} -body {
     set lsup [model $case irv_lsup_1]
