@@ -2,11 +2,14 @@
 * ------------------------------------------------------------------------------
 * VDDL starts at 1.2 V and falls to {vddl} in 1 us at t = 1 us, with A held at
 * 0 V in one instance and following VDDL in the other. iddh_ua is the larger
-* VDDH current of the two, 1 s after the fall. gmin is lowered to 1e-18, as in
-* lsup_default.sp, because the latch then moves on femtoamps.
+* VDDH current of the two, 1 s after VDDL reaches 0 V. gmin is lowered to
+* 1e-18, as in lsup_default.sp, because the latch then moves on femtoamps.
+* Gear integration keeps the supply current from ringing between time steps,
+* which the trapezoidal rule lets it do far above the settled current.
 * ------------------------------------------------------------------------------
 
 .option gmin=1e-18
+.option method=gear
 
 xlow  a_low  x_low  vddl vddh_low  0 irv_lsup_1
 xhigh a_high x_high vddl vddh_high 0 irv_lsup_1
