@@ -154,12 +154,12 @@ The findings below came from the study's sweep of the extracted candidates and f
    id    failing case                                           severity  fix                                               covered by
    ====  =====================================================  ========  ================================================  ==================================================
    U1    The plan expects the last state to be kept at tt and   medium    irv_lsup_1's weak NMOS MNW holds that node low    The VDDL-off table of doc/lsup_study.rst and the
-         at ss 125 C with VDDL off. With A high before VDDL               once MPL has set Q high, so its VDDH current      stretch row lsup_vddl_off on irv_lsup_1 in the
-         falls, the DCVS, both converters of Mahendranath and             with VDDL off stays under 1 uA. The plan's        whole run.
-         Srinivasulu and the kit's LevelUp let their low                  sentence on kept states holds for A low only.
-         latch node rise into the output inverter's threshold
-         within 1 s, drawing 11 to 97 uA from VDDH at tt, ss
-         125 C and sf -40 C.
+         at ss 125 C with VDDL off. With A high before VDDL               once MPL has set Q high, so its VDDH current 1 s  stretch row lsup_vddl_off on irv_lsup_1 in the
+         falls, the DCVS, both converters of Mahendranath and             after VDDL reaches 0 V is under 1 uA. The plan's  whole run.
+         Srinivasulu and the kit's LevelUp let their low latch            sentence on kept states holds for A low only.
+         node rise into the output inverter's threshold within
+         1 s, drawing 11 to 97 uA from VDDH at tt, ss 125 C
+         and sf -40 C.
    U2    The VDDL-off default slows the falling edge. With      high      The pull-downs of irv_lsup_1 are 2.25, sized by   The spec row lsup_contention on irv_lsup_1 and the
          MPL and MNW added, the winner's 1.75 pull-downs no               the rule with the default in place, and MNW is    probe study/probes/lsup_default.tcl.
          longer flip at ss and sf, and 2.0 fails at sf.                   0.30/3.0.
@@ -167,6 +167,9 @@ The findings below came from the study's sweep of the extracted candidates and f
          is set by the 60 ns half period of its pulse, not by             X follows both edges within the half period, and  beside the DC thresholds.
          DC conversion: the DCVS delays grow steeply below                gives the DC thresholds apart.
          1.0 V, while the DC transfer still switches at 0.9 V.
+   U4    At fs and 25 C the default fails in some mismatch      medium    Documents name where the default holds;           lsup_vddl_off in the whole run. No row runs fs.
+         samples; lsup_off.sp read trapezoidal ringing as                 lsup_off.sp integrates by Gear's method.
+         current.
    ====  =====================================================  ========  ================================================  ==================================================
 
 5. Findings on the block flow and the release converters

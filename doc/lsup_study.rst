@@ -146,7 +146,7 @@ Converter-1 and converter-2 also take charge from the driver of A, because N5 co
 8.1 Circuit
 -----------
 
-irv_lsup_1 is the DCVS of irv_lsup_dcvs with a VDDL-off default. With VDDL at 0 V both pull-downs are off, and leakage alone decides the latch. Every enable of the library is active low, so the default drives X high and leaves every driver behind the converter disabled. The devices are listed below (W/L in micrometres).
+irv_lsup_1 is the DCVS of irv_lsup_dcvs with a VDDL-off default. With VDDL at 0 V both pull-downs are off, and leakage alone decides the latch. Every enable of the library is active low, so the default drives X high and leaves every driver behind the converter disabled at the corners and temperatures of section 8.4. The devices are listed below (W/L in micrometres).
 
 .. table:: Devices of irv_lsup_1
 
@@ -216,7 +216,7 @@ irv_lsup_1 is 25 sites wide, 12.00 by 6.72, or 80.64 um\ :sup:`2`, within the go
 8.4 Specification rows
 ----------------------
 
-The rows of the specification on irv_lsup_1 are met on the extracted netlist at every corner. The benches are benches/lsup_static.sp, lsup_cross.sp, lsup_off.sp and lsup_default.sp. The figures below are from the whole run of CI (``signoff run signoff/irv.toml``) on a clean clone of commit 128c14f, read from its spec table and bench logs.
+The rows of the specification on irv_lsup_1 are met on the extracted netlist at every corner. The benches are benches/lsup_static.sp, lsup_cross.sp, lsup_off.sp and lsup_default.sp. The figures below are from the whole run of CI (``signoff run signoff/irv.toml``) on a clean clone of commit 266d095, read from its spec table and bench logs.
 
 .. table:: irv_lsup_1 against the specification (extracted)
 
@@ -228,14 +228,17 @@ The rows of the specification on irv_lsup_1 are met on the extracted netlist at 
    lsup_contention           1 in every sample    1, with the slowest fall 3.815 ns   skew corner, 25 C
                                                   and the slowest rise 1.634 ns       skew corner, 125 C
    lsup_off_default          1                    1                                   every corner at 25 and 125 C
-   lsup_vddl_off, stretch    at most 1 uA         0.184 uA                            slow corner
+   lsup_vddl_off, stretch    at most 1 uA         3.87e-5 uA, read 1 s after VDDL     slow corner
+                                                  reaches 0 V
    lsup_off_default_cold,    1                    0 at the typical and slow corners,  -40 C
    stretch                                        1 at the skew corner
    ========================  ===================  ==================================  =============================
 
-The cold default is printed and does not bind. At -40 C the leakage is far smaller, and the release takes longer than 1 s at two of the three corners.
+While the latch releases from A low, the VDDH current exceeds 1 uA for milliseconds at the typical corner and for a large part of the first second at the skew corner.
 
-The benches reach each state by a transient. lsup_default.sp and lsup_off.sp lower gmin to 1e-18, because the latch then moves on femtoamps. The sweep's repeat of one case at gmin 1e-19 gave the same states as at 1e-18, and currents within 10 percent (section 6.9). lsup_static.sp and the sweep integrate by Gear's method, because the trapezoidal rule let the supply currents ring far above the static current in trial runs of the sweep.
+The cold default is printed and does not bind. At -40 C the leakage is far smaller, and the release takes longer than 1 s at two of the three corners. At fast NMOS with slow PMOS (fs) and 25 C the default fails in some mismatch samples, and no row covers that process.
+
+The benches reach each state by a transient. lsup_default.sp and lsup_off.sp lower gmin to 1e-18, because the latch then moves on femtoamps. The sweep's repeat of one case at gmin 1e-19 gave the same states as at 1e-18, and currents within 10 percent (section 6.9). lsup_static.sp, lsup_off.sp and the sweep integrate by Gear's method, because with the trapezoidal rule the supply currents ring from one time step to the next, far above the settled current.
 
 Two faults are planted in copies of the project by the whole sign-off run. tests/faults/lsup_input_on_vddh.patch ties MPI and its island to VDDH in the schematic and the layout, and must fail lsup_static_high. tests/faults/lsup_no_leaker.patch removes MPL from both, and must fail lsup_off_default.
 

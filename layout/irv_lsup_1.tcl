@@ -79,10 +79,10 @@ foreach x {8.205 9.035 9.865 10.695 11.525} {
 # Leaker MPL: Q | f1 | VDDH | f2 | Q | f3 | VDDH
 # ------------------------------------------------------------------------------
 # With VDDL at 0 V, MPL leaks Q up against MN2 and MNW then pulls QB down, so
-# X settles high. Fingers of 1.90, 1.95 and 1.95 make exactly 5.80, because
-# three equal fingers would be off the grid. The diffusion steps down 0.07
-# past the short first finger (Gat.d), and the VDDH contacts beside it start
-# above the step.
+# X settles high at the corners and temperatures of doc/lsup_study.rst section
+# 8.4. Fingers of 1.90, 1.95 and 1.95 make exactly 5.80, because three equal
+# fingers would be off the grid. The diffusion steps down 0.07 past the short
+# first finger (Gat.d), and the VDDH contacts beside it start above the step.
 irv::rect hvpdiff 9.255  4.20 10.065 6.10
 irv::rect hvpdiff 10.065 4.15 11.895 6.10
 

@@ -19,7 +19,7 @@ The cells built so far are listed below. The row template that every cell follow
 | irv_tap     | ties                                      | 4     | 12.90      |
 | irv_fill_1  | filler                                    | 1     | 3.23       |
 
-irv_lsup_1 is the DCVS up-converter chosen by the study (doc/lsup_study.rst). A is driven between 0 and VDDL, and with VDDL at 0 V its output settles high, so every active-low enable behind it is off.
+irv_lsup_1 is the DCVS up-converter chosen by the study (doc/lsup_study.rst). A is driven between 0 and VDDL. With VDDL at 0 V its output settles high within 1 s at 25 and 125 C at the three corners of the specification, so every active-low enable behind it is off. At -40 C it takes longer at the typical and slow corners, and at fast NMOS with slow PMOS (fs) and 25 C some mismatch samples fail, with X still low and the driver behind it on 1 s after VDDL falls.
 
 The four up-converter candidates of the study are drawn in the same template, each with a VDDL island, and take VDDL on a Metal2 pin. They are not library cells.
 
